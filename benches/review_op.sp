@@ -1,0 +1,35 @@
+Ulura channel operating points at trim codes 0, 8 and 15
+.include hand.spice
+.param code=8
+.include trim.spice
+vdd vdd 0 {vdd}
+
+* electrodes and load
+rsp 0 inp 20k
+rsn 0 inn 20k
+xch vdd 0 inp inn outp outn trim3 trim2 trim1 trim0 ulura_channel
+.nodeset v(outp)={0.4*vdd} v(outn)={0.4*vdd} v(xch.xota.xcmfb.sense)={0.4*vdd} v(xch.xota.repp)={0.4*vdd} v(xch.xota.repn)={0.4*vdd}
+clp outp 0 1p
+cln outn 0 1p
+
+* the amplifier's outp is the channel's outn
+.control
+foreach setting 0 8 15
+  alterparam code=$setting
+  reset
+  op
+  echo "code = $setting"
+  let cmfb_gate_v = v(xch.xota.vcmfb)
+  let leg_p_ua = 1e6*@m.xch.xota.xcore.xm7p.msky130_fd_pr__pfet_01v8_lvt[id]
+  let leg_n_ua = 1e6*@m.xch.xota.xcore.xm7n.msky130_fd_pr__pfet_01v8_lvt[id]
+  let replica_p_ua = 1e6*@m.xch.xota.xcore.xm9p.msky130_fd_pr__pfet_01v8_lvt[id]
+  let cmfb_sink_ua = 1e6*@m.xch.xota.xcore.xmcp.msky130_fd_pr__nfet_01v8[id]
+  let correction_p_na = 1e9*(@m.xch.xota.xeap.xma.msky130_fd_pr__pfet_01v8_lvt[id]-@m.xch.xota.xeap.xmo.msky130_fd_pr__nfet_01v8[id])
+  let correction_n_na = 1e9*(@m.xch.xota.xean.xma.msky130_fd_pr__pfet_01v8_lvt[id]-@m.xch.xota.xean.xmo.msky130_fd_pr__nfet_01v8[id])
+  let replica_minus_out_p_mv = 1000*(v(xch.xota.repp)-v(outn))
+  let replica_minus_out_n_mv = 1000*(v(xch.xota.repn)-v(outp))
+  let output_cm_v = (v(outp)+v(outn))/2
+  print cmfb_gate_v leg_p_ua leg_n_ua replica_p_ua cmfb_sink_ua correction_p_na correction_n_na replica_minus_out_p_mv replica_minus_out_n_mv output_cm_v
+end
+.endc
+.end

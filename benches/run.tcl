@@ -1,0 +1,186 @@
+#!/usr/bin/env tclsh
+# usage: tclsh benches/run.tcl BENCH
+# runs under signoff: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR name the
+# corner's models, the leaf cells and the run folder
+package require Tcl 8.6
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl dve.tcl]
+source [file join $root tcl trim.tcl]
+source [file join $root tcl spice.tcl]
+
+set bench [lindex $argv 0]
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    if {![info exists env($name)]} {
+        puts stderr "run.tcl: $name is not set, so there is no corner to run"
+        exit 2
+    }
+}
+set folder $env(SIGNOFF_DIR)
+file mkdir $folder
+set upper [list [file join $root circuits ota.spice] [file join $root circuits channel.spice]]
+set top "xch vdd 0 inp inn outp outn trim3 trim2 trim1 trim0 ulura_channel"
+
+proc slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# deck parts
+proc split_deck {path} {
+    set body {}
+    set control {}
+    set inside 0
+    foreach line [lrange [split [slurp $path] \n] 1 end] {
+        set words [regexp -all -inline {\S+} $line]
+        set word [string tolower [lindex $words 0]]
+        if {$word eq ".control"} {
+            set inside 1
+        }
+        if {$inside} {
+            lappend control $line
+        } elseif {$word eq ".include" && [lindex $words 1] eq "trim.spice"} {
+            lappend body {*}[split [string trim [slurp [file join [file dirname $path] trim.spice]]] \n]
+        } elseif {$word ni {.include .end}} {
+            lappend body $line
+        }
+        if {$word eq ".endc"} {
+            set inside 0
+        }
+    }
+    return [list $body $control]
+}
+
+proc with_code {body code} {
+    set lines {}
+    foreach line $body {
+        if {[regexp -nocase {^\.param\s+code\s*=} $line]} {
+            set line ".param code=$code"
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+# the trim search always runs at 1.5 v and 27 c
+proc search_header {text} {
+    regsub -all -line -nocase {^\.temp\s+\S+$} $text {.temp 27} text
+    regsub -all -line -nocase {^\.param\s+vdd\s*=\s*\S+$} $text {.param vdd=1.5} text
+    return $text
+}
+
+proc deck {header body control} {
+    global upper env
+    set lines [list "* ulura $::bench" ".include \"$header\"" ".include \"$env(SIGNOFF_NETLIST)\""]
+    foreach path $upper {
+        lappend lines ".include \"$path\""
+    }
+    return [join [concat $lines $body $control [list .end]] \n]
+}
+
+lassign [split_deck [file join $root benches $bench.sp]] body control
+set header [file join $folder header.spice]
+set searched [file join $folder search_header.spice]
+set channel [open $searched w]
+puts $channel [search_header [slurp $env(SIGNOFF_HEADER)]]
+close $channel
+file copy -force $env(SIGNOFF_HEADER) $header
+
+# roles of the two halves, found from the schematic or extracted nets. the trim cells of the
+# two halves meet on their tail nodes, which are virtual grounds for the differential gain
+set database [netlist::read [concat [list $env(SIGNOFF_NETLIST)] $upper]]
+set flat [netlist::flatten $database $top]
+set elements [dict get $flat elements]
+proc net {path name} {
+    return [netlist::resolve $::flat $path $name]
+}
+set core xch.xota.xcore
+set roles [dict create acground [list vdd 0 \
+    [net $core tail] [net $core vbp] [net $core vbn] [net $core vcasn] [net $core vcmfb] \
+    [net $core inp] [net $core inn] [net xch.xota.xcmfb sense] [net xch.xota vcm] \
+    [net xch.xota.xeap tail] [net xch.xota.xean tail] [net xch.xota.xdac vup] [net xch.xota.xdac vdn] \
+    [net xch.xota.xdac y0] [net xch.xota.xdac y1] [net xch.xota.xdac y2] [net xch.xota.xdac y3] \
+    trim3 trim2 trim1 trim0]]
+foreach half {p n} {
+    dict set roles $half [dict create out [net $core out$half] rep [net $core rep$half] \
+        vg [net $core vg$half] fold [net $core fold$half] ea xch.xota.xea$half]
+}
+set measure_control [concat [list .control op] [dve::print_lines $elements $roles] \
+    [list "ac lin 1 1e-3 1e-3"] [dve::resistor_lines $elements $roles] [list .endc]]
+set excitation [list "idveexcite 0 [net $core inp] dc 0 ac 1e-9"]
+
+set runs 0
+proc measure_at {header code} {
+    global body measure_control excitation elements roles folder runs
+    incr runs
+    set text [spice::run $folder [deck $header [concat [with_code $body $code] $excitation] $measure_control] -name measure$runs.sp]
+    return [dve::measure $elements [dve::parse $text] $roles]
+}
+proc ratio_at {code} {
+    return [dict get [measure_at $::searched $code] c]
+}
+proc figures {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
+            dict set found $name $value
+        }
+    }
+    return $found
+}
+proc final {code} {
+    global body control header folder runs
+    incr runs
+    return [spice::run $folder [deck $header [with_code $body $code] $control] -name final$runs.sp]
+}
+
+# the largest device contributions to the input-referred noise, in uVrms
+proc contributions {text count} {
+    if {![regexp -line {^\s*onoise_total\s*=\s*(\S+)} $text -> output] ||
+        ![regexp -line {^\s*inoise_total\s*=\s*(\S+)} $text -> input]} {
+        error "run.tcl: the noise run printed no totals"
+    }
+    set gain [expr {$output / $input}]
+    set found {}
+    foreach {-> device value} [regexp -all -line -inline {^\s*onoise_total\.m\.xch\.(\S+)\.m[^.\s]+\s*=\s*(\S+)\s*$} $text] {
+        lappend found [list [string map {. _} $device] [expr {1e6 * $value / $gain}]]
+    }
+    return [lrange [lsort -real -decreasing -index 1 $found] 0 [expr {$count - 1}]]
+}
+
+set trim [trim::search ratio_at -alpha 0.4]
+set code [dict get $trim code]
+puts "trim_code = $code"
+puts "untrimmed_ratio = [dict get $trim untrimmed]"
+puts "trimmed_ratio = [dict get $trim ratio]"
+puts "trim_out_of_range = [dict get $trim out_of_range]"
+
+set text [final $code]
+set values [figures $text]
+if {$bench eq "ota"} {
+    set gain [dict get $values gain_real]
+    set untrimmed [dict get [figures [final 8]] gain_real]
+    set held [measure_at $header $code]
+    set implied [dve::implied_ratio $held $gain]
+    puts "gain_db = [expr {20*log10(abs($gain))}]"
+    puts "gain_sign = [expr {$gain > 0 ? 1 : -1}]"
+    puts "untrimmed_gain_db = [expr {20*log10(abs($untrimmed))}]"
+    puts "untrimmed_gain_sign = [expr {$untrimmed > 0 ? 1 : -1}]"
+    puts "cancel_ratio = [dict get $held c]"
+    puts "ratio_p = [dict get $held p c]"
+    puts "ratio_n = [dict get $held n c]"
+    puts "ratio_from_gain = $implied"
+    puts "ratio_error = [expr {abs($implied - [dict get $held c])}]"
+    puts "predicted_gain_db = [dict get $held gain_db]"
+    puts "dve_x = [dict get $held x]"
+} else {
+    dict for {name value} $values {
+        puts "$name = $value"
+    }
+}
+if {$bench eq "noise"} {
+    foreach item [contributions $text 8] {
+        puts "contribution_[lindex $item 0]_uvrms = [lindex $item 1]"
+    }
+}

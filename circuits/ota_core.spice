@@ -1,0 +1,45 @@
+.subckt ulura_ota_core vdd vss inp inn outp outn repp repn vgp vgn vcmfb vbp vbn vcasn
+
+* bias masters
+xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ 1 uA master of every pmos source, two unit fingers for a tail error within the cmfb range
+xmbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 1 uA master of every nmos sink, long because sink flicker noise falls as 1/l2
+xmca vcasn vcasn casb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies the cascode gate-source drop at a quarter of its density
+xmcb casb vcasn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ sets the folding node near 0.35 v, above the sink vdsat; 0.42 wide at this length fails the model check at ss
+
+* input pair and tail
+xmt tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=24 ad=27.8 as=27.8 pd=206 ps=206 $ 12 uA, 24 unit fingers, vdsat near 0.1 v at ss_cold
+xm1p foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=20 ad=58 as=58 pd=412 ps=412 $ 6 uA weak inversion, 400 um2 for flicker, well on source for headroom
+xm1n foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=20 ad=58 as=58 pd=412 ps=412 $ matched to xm1p
+
+* folding sinks
+xm5p foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=20 nf=6 ad=4.35 as=4.35 pd=33.5 ps=33.5 $ 6 fingers of the master, leaves the cmfb sink near 1 uA, mid range
+xm5n foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=20 nf=6 ad=4.35 as=4.35 pd=33.5 ps=33.5 $ matched to xm5p
+xmcp foldp vcmfb vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2 $ cmfb sink, 1 to 1 with the cmfb diode so a balanced pair gives the 1 uA the leg needs
+xmcn foldn vcmfb vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2 $ matched to xmcp
+
+* output legs
+xm3p outp vcasn foldp vss sky130_fd_pr__nfet_01v8_lvt w=24 l=6 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3 $ 0.7 uA cascode in weak inversion, long so the folding node conductance it passes up stays small
+xm3n outn vcasn foldn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=6 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3 $ matched to xm3p
+xm7p outp vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=20 nf=4 ad=0.73 as=0.73 pd=6.2 ps=6.2 $ dve load, 0.6 uA in strong inversion for matching and low noise
+xm7n outn vgn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=20 nf=4 ad=0.73 as=0.73 pd=6.2 ps=6.2 $ matched to xm7p
+
+* replica legs
+xm9p repp vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.63 l=20 nf=1 ad=0.18 as=0.18 pd=1.84 ps=1.84 $ dve mirror input, one finger of xm7p so n = 4
+xm9n repn vgn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.63 l=20 nf=1 ad=0.18 as=0.18 pd=1.84 ps=1.84 $ matched to xm9p
+xm4p repp vcasn foldrp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ one finger of xm3p, same density
+xm4n repn vcasn foldrn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ matched to xm4p
+xm6p foldrp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=20 nf=1 ad=0.18 as=0.18 pd=1.84 ps=1.84 $ replica sink straight from the bias, its noise reaches the output n times over
+xm6n foldrn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=20 nf=1 ad=0.18 as=0.18 pd=1.84 ps=1.84 $ matched to xm6p
+
+* replica node capacitors
+xcrp repp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ makes the replica node the dominant pole of the dve loop
+xcrn repn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matched to xcrp
+
+* wire loads
+cwfp foldp vss 20f
+cwfn foldn vss 20f
+cwop outp vss 15f
+cwon outn vss 15f
+cwrp repp vss 10f
+cwrn repn vss 10f
+.ends

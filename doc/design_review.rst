@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before design work, and later by a second reading of the plan against the specification. Each finding is listed with its failing case, its severity, the fix taken, and the test or run that covers it. Results name the run that produced them. A run marked "not run yet" has a test or target defined but no recorded result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - DR1
+     - One trim step into a replica leg reached the output four times over, and the CMFB corrected output and replica together, so the error amplifier had to move the load beyond its range and the stage fell back to a mirror.
+     - high
+     - The CMFB drives sinks the replica does not copy, the replica currents come straight from the bias, and the trim cells move a conductance through cell pairs that inject no net current.
+     - ``make review`` prints operating points at codes 0, 8 and 15 (CMFB gate, leg currents, replica minus output). At tt, code 8, no mismatch: output common mode within 6 mV of vcm, replica drain 4 mV below the output (channel deck). Samples at tt and ss_cold: not run yet.
+   * - DR2
+     - The replica devices' noise reaches the output N times over and was missing from the budget.
+     - high
+     - The replica and trim devices run at the lowest transconductance their job allows. The trim cells moved to the replica drains, where a unit carries about 1 nA.
+     - The noise bench lists the eight largest contributions. At tt: 4.65 uVrms, led by the folding sinks (2.1 uVrms each), the input pair (1.6) and the replica sinks (1.6) (``signoff sim ... noise --corner tt --samples 0``).
+   * - DR3
+     - A drawable CMFB sense of 50 to 100 Mohm loads the outputs to about 70 dB; 1 Gohm cannot be drawn.
+     - high
+     - 10 Mohm kit poly sense, with a 40 Mohm copy from each replica drain, so the DVE cancels the sense load.
+     - The ota bench over 30 samples at ff_hot, and ``loop.cmfb_pm_deg`` and ``channel.f_lp_hz`` at every corner, in ``signoff run``.
+   * - DR4
+     - The held trim ratio drifts past unity over temperature and one step was coarse.
+     - high
+     - One step moves the ratio by 0.3. The trim cells are low-threshold PMOS at the input pair's length, so the trim conductance tracks the conductance it replaces. The search aims at 0.5, lowered by 0.4 times the amount cancelled.
+     - The ota bench prints the untrimmed ratio, the code, each half's ratio and the sign of the simulated gain, at every corner and at both supply and temperature extremes (``signoff run``). Nominal tt, code 8: ratio -0.19 at 0 C, -0.16 at 27 C, -0.23 at 70 C.
+   * - DR5
+     - The PMOS pairs run out of headroom at ss_cold, and the error amplifiers stop above an output of about 0.65 V.
+     - high
+     - Wells of the input and error-amplifier pairs on their sources, weak inversion, a 100 mVpp tone.
+     - ``make review CORNER=ss_cold`` sweeps each output and the input common mode at ss_cold, printing tail voltages and the error amplifier gain: not run yet. The cmrr bench at ss_cold runs in ``signoff run``.
+   * - DR6
+     - The input common mode takes tens of seconds to settle through the pseudo-resistors.
+     - high
+     - The settle timer holds a switch across each feedback capacitor for about 1.3 ms after the reference starts.
+     - The function bench runs from 0 V and prints the input and output common modes at 2 ms. At tt: input 0.606 V, output 0.597 V, gain 40.07 dB.
+   * - DR7
+     - The trim search read device operating points by name, which fails on an extracted netlist.
+     - high
+     - The measurement finds devices by their terminal nets, sums fingers and drops dummies.
+     - tcltest cases on a flat netlist with renumbered devices, split fingers and dummies (``tests/tcl/dve.test``), which give the same figures as the hierarchical one.
+   * - DR8
+     - ngspice's default gmin puts a noiseless 2 Tohm shunt across the pseudo-resistor and sets the high-pass corner.
+     - high
+     - ``gmin=1e-15`` in the sign-off configuration, and wells inside the pseudo-resistor.
+     - ``make review`` runs the channel deck at both gmin values at each corner: not run yet. The pseudo-resistor's own bench gave 0.58 Hz (1e-15) against 1.73 Hz (1e-12) at ff_hot, and 0.57 Hz against 0.0047 Hz at tt.
+   * - DR9
+     - A floor on supply current passed a stuck reference and a latched channel.
+     - medium
+     - The start-up bench compares the reference resistor's current with the diode branch it must equal, after a fast and a slow ramp, and the output common mode with vcm.
+     - The startup bench and the planted fault ``startup_injector_on`` (``signoff run``, check faults). At tt: 1.9 % and 2.6 mV; with the injector held on, 79.6 % (hand run).
+   * - R1
+     - A sample whose operating-point formula misreads the conductance can report a ratio of 0.7 while the true ratio is 1.2; the gain rows pass on the magnitude of an inverted gain.
+     - high
+     - The ota bench simulates the signed dc gain at every condition it measures and converts it into the ratio it implies.
+     - Project rows ``ota_gain_sign``, ``ota_gain_sign_held`` and ``ota_ratio_agreement`` (tolerance 0.5). This row caught a real fault: the first formula missed the trim conductance and gave 0.49 where the gain implied 3.0.
+   * - R2
+     - The n-well to substrate leakage at the pseudo-resistor midpoint was missing from the simulation, and at 70 C it raises the high-pass corner above 1 Hz.
+     - high
+     - The kit's n-well diode, with the drawn well area, sits at each midpoint, and the pseudo-resistor was resized with it present.
+     - The highpass row at ff_hot in ``signoff run``. The pseudo-resistor's own bench: 0.58 Hz at ff_hot with the diodes.

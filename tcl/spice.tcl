@@ -1,0 +1,67 @@
+package require Tcl 8.6
+
+namespace eval spice {
+    namespace export run
+    variable voiding {
+        {(^|\s)error(\s|:|$)}
+        {timestep too small}
+        {simulations? aborted}
+        {no such vector}
+        {is not available or has zero length}
+        {undefined parameter}
+        {unknown subckt}
+        {unable to open}
+    }
+}
+
+proc spice::run {folder deck args} {
+    variable voiding
+    set options [dict merge {-name deck.sp -ngspice ngspice} $args]
+    if {[dict size $options] != 2} {
+        error "spice: unknown option in '$args'"
+    }
+    file mkdir $folder
+    set path [file join $folder [dict get $options -name]]
+
+    # ngspice reads .spiceinit from its working folder, so one thread is set there
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ngbehavior=hsa"
+    close $channel
+    set channel [open $path w]
+    puts $channel $deck
+    close $channel
+
+    set here [pwd]
+    cd $folder
+    try {
+        # without line buffering a message on stderr can land inside a printed value
+        set failed [catch {exec stdbuf -oL [dict get $options -ngspice] -b [file tail $path] 2>@1} output status]
+    } finally {
+        cd $here
+    }
+    if {$failed} {
+        set code [dict get $status -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] == 127} {
+            error "spice: cannot run [dict get $options -ngspice] on $path: $output"
+        }
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            error "spice: ngspice exited with [lindex $code 2] on $path\n$output"
+        }
+        if {[lindex $code 0] ne "NONE"} {
+            error "spice: cannot run ngspice on $path: $output"
+        }
+    }
+
+    set patterns $voiding
+    if {[regexp -nocase -line {^\s*\.?op\s*$} $deck]} {
+        lappend patterns {transient op finished}
+    }
+    foreach line [split $output \n] {
+        foreach pattern $patterns {
+            if {[regexp -nocase $pattern $line]} {
+                error "spice: $path: $line"
+            }
+        }
+    }
+    return $output
+}

@@ -1,0 +1,205 @@
+source [file join [file dirname [info script]] helpers.tcl]
+namespace import tcltest::*
+
+# hand arithmetic for dve_ota.op
+
+# half p, folding node: input gds, sink gds, cmfb sink gds
+set foldP [expr {0.1e-6 + 0.5e-6 + 0.2e-6}]
+set gmt3P [expr {10e-6 + 1.8e-6 + 0.2e-6}]
+set outP [expr {37.5e-9 + 0.2e-6 * $foldP / ($gmt3P + $foldP) + 1 / 20e6}]
+
+# half p, replica folding node: sink, then each dac cell over its switch
+set foldrP [expr {0.9e-6
+    + 0.02e-6 * 4.38e-6 / ((0.5e-6 + 0.02e-6 + 0.1e-6) + 4.38e-6)
+    + 0.03e-6 * 4.35e-6 / ((0.5e-6 + 0.03e-6 + 0.12e-6) + 4.35e-6)}]
+set repP [expr {4.4e-9 + 0.05e-6 * $foldrP / ((4e-6 + 0.05e-6 + 0.7e-6) + $foldrP) + 1 / 80e6}]
+
+# half p, load gate: pair device over the tail node, mirror output, diode, bias sink
+set d1P [expr {6e-6 + 0.06e-6}]
+set tsP [expr {(5e-6 + 0.05e-6) * $d1P / (0.05e-6 + $d1P) + 0.1e-6}]
+set vgP [expr {0.05e-6 * $tsP / ((5.2e-6 + 0.05e-6) + $tsP) + 0.06e-6 + (4e-6 + 0.04e-6) + 0.05e-6}]
+
+set xP [expr {(5e-6 + 5.2e-6) / 2 / $vgP * 2e-6 / $repP}]
+set kP [expr {8e-6 / 2e-6 * $repP / $outP}]
+set cP [expr {($kP - 1) * $xP}]
+set netP [expr {$outP * (1 - $cP) / (1 + $xP)}]
+set gmP [expr {60e-6 * $gmt3P / ($gmt3P + $foldP)}]
+
+# half n, the same steps with its own values
+set foldN [expr {0.12e-6 + 0.48e-6 + 0.22e-6}]
+set gmt3N [expr {10.5e-6 + 1.9e-6 + 0.22e-6}]
+set outN [expr {40e-9 + 0.22e-6 * $foldN / ($gmt3N + $foldN) + 1 / 25e6}]
+set foldrN [expr {0.85e-6
+    + 0.025e-6 * 4.375e-6 / ((0.5e-6 + 0.025e-6 + 0.1e-6) + 4.375e-6)
+    + 0.02e-6 * 4.4e-6 / ((0.5e-6 + 0.02e-6 + 0.1e-6) + 4.4e-6)}]
+set repN [expr {3.2e-9 + 0.06e-6 * $foldrN / ((4.2e-6 + 0.06e-6 + 0.72e-6) + $foldrN) + 1 / 100e6}]
+set d1N [expr {6e-6 + 0.06e-6}]
+set tsN [expr {(4.8e-6 + 0.04e-6) * $d1N / (0.04e-6 + $d1N) + 0.12e-6}]
+set vgN [expr {0.05e-6 * $tsN / ((5e-6 + 0.05e-6) + $tsN) + 0.06e-6 + (4e-6 + 0.05e-6) + 0.04e-6}]
+set xN [expr {(4.8e-6 + 5e-6) / 2 / $vgN * 2e-6 / $repN}]
+set kN [expr {8.4e-6 / 2e-6 * $repN / $outN}]
+set cN [expr {($kN - 1) * $xN}]
+set netN [expr {$outN * (1 - $cN) / (1 + $xN)}]
+set gmN [expr {58e-6 * $gmt3N / ($gmt3N + $foldN)}]
+
+set cMean [expr {($cP + $cN) / 2}]
+set gain [expr {($gmP + $gmN) / ($netP + $netN)}]
+set base [expr {($gmP + $gmN) / ($outP + $outN)}]
+
+proc measureCase {core op {table {}}} {
+    global cases roles
+    if {$table eq ""} {
+        set table $roles
+    }
+    dve::measure [otaElements $core] [dve::read_op [file join $cases $op]] $table
+}
+
+# figures of the schematic netlist
+
+test dve-1.1 {hand figures are the intended ones} -body {
+    list [format %.3f $cP] [format %.3f $cN] [format %.0f $xP] [format %.1f $gain]
+} -result {0.724 0.229 97 115499.1}
+
+test dve-1.2 {half p} -body {
+    set result [measureCase dve_core.spice dve_ota.op]
+    list [near [dict get $result p g_o] $outP] [near [dict get $result p g_r] $repP] \
+        [near [dict get $result p g_vg] $vgP] [near [dict get $result p k] $kP] \
+        [near [dict get $result p x] $xP] [near [dict get $result p c] $cP] \
+        [near [dict get $result p gm_in_eff] $gmP]
+} -result {1 1 1 1 1 1 1}
+
+test dve-1.3 {half n} -body {
+    set result [measureCase dve_core.spice dve_ota.op]
+    list [near [dict get $result n g_o] $outN] [near [dict get $result n g_r] $repN] \
+        [near [dict get $result n g_vg] $vgN] [near [dict get $result n k] $kN] \
+        [near [dict get $result n x] $xN] [near [dict get $result n c] $cN] \
+        [near [dict get $result n gm_in_eff] $gmN]
+} -result {1 1 1 1 1 1 1}
+
+test dve-1.4 {mean ratio, gain and base gain} -body {
+    set result [measureCase dve_core.spice dve_ota.op]
+    list [near [dict get $result c] $cMean] [near [dict get $result gain] $gain] \
+        [near [dict get $result gain_db] [expr {20 * log10($gain)}]] \
+        [dict get $result gain_sign] [near [dict get $result base] $base]
+} -result {1 1 1 1 1}
+
+test dve-1.5 {ratio implied by a simulated gain} -body {
+    set result [measureCase dve_core.spice dve_ota.op]
+    set xMean [expr {($xP + $xN) / 2}]
+    list [near [dve::implied_ratio $result $gain] [expr {1 - (1 + $xMean) * $base / $gain}]] \
+        [near [dve::implied_ratio $result -2e5] [expr {1 + (1 + $xMean) * $base / 2e5}]] \
+        [expr {[dve::implied_ratio $result -2e5] > 1}]
+} -result {1 1 1}
+
+# halves in both orders
+
+test dve-2.1 {c_p above c_n} -body {
+    set result [measureCase dve_core.spice dve_ota.op]
+    list [expr {[dict get $result p c] > [dict get $result n c]}] \
+        [near [dict get $result p c] $cP] [near [dict get $result n c] $cN]
+} -result {1 1 1}
+
+test dve-2.2 {c_n above c_p with the halves exchanged} -body {
+    set result [measureCase dve_core.spice dve_ota_swapped.op]
+    list [expr {[dict get $result n c] > [dict get $result p c]}] \
+        [near [dict get $result n c] $cP] [near [dict get $result p c] $cN] \
+        [near [dict get $result c] $cMean]
+} -result {1 1 1 1}
+
+# extracted netlist
+
+test dve-3.1 {flat netlist with fingers and dummies gives the same figures} -body {
+    set result [measureCase dve_core_flat.spice dve_ota_flat.op]
+    list [near [dict get $result p c] $cP] [near [dict get $result n c] $cN] \
+        [near [dict get $result p g_o] $outP] [near [dict get $result n g_r] $repN] \
+        [near [dict get $result gain] $gain]
+} -result {1 1 1 1 1}
+
+test dve-3.2 {folding node found from the cascode when the role table leaves it out} -body {
+    set table $roles
+    dict unset table p fold
+    dict unset table n fold
+    set result [measureCase dve_core_flat.spice dve_ota_flat.op $table]
+    list [near [dict get $result p c] $cP] [near [dict get $result n gm_in_eff] $gmN]
+} -result {1 1}
+
+test dve-3.3 {print lines cover every finger, resistors are measured apart} -body {
+    set lines [dve::print_lines [otaElements dve_core_flat.spice] $roles]
+    list [expr {"print @m.xota.xcore.x18.msky130_fd_pr__pfet_01v8_lvt\[gds\]" in $lines}] \
+        [llength [lsearch -all $lines *xr3*]] \
+        [llength [lsearch -all $lines *x22*]] [llength [lsearch -all $lines *xcmfb.xm*]]
+} -result {1 0 0 0}
+
+test dve-3.4 {each resistor is measured in place from its head current} -body {
+    lrange [dve::resistor_lines [otaElements dve_core.spice] $roles] 0 1
+} -result {{let dveprobe_xota_xcmfb_xr1 = real(((v(outp)-v(xota.xcmfb.xr1.t1))/@r.xota.xcmfb.xr1.rend1[resistance])/(v(outp)-v(xota.cm)))} {print dveprobe_xota_xcmfb_xr1}}
+
+# missing or garbled input
+
+test dve-4.1 {missing device} -body {
+    set elements {}
+    foreach element [otaElements dve_core.spice] {
+        if {[dict get $element path] ne "xota.xcore.xm9n"} {
+            lappend elements $element
+        }
+    }
+    dve::measure $elements [dve::read_op [file join $cases dve_ota.op]] $roles
+} -returnCodes error -match glob -result {*half n: no mirror input M9*drain xota.repn*gate xota.vgn*}
+
+test dve-4.2 {wrong error amplifier path} -body {
+    set table $roles
+    dict set table p ea xota.xeaq
+    measureCase dve_core.spice dve_ota.op $table
+} -returnCodes error -match glob -result {*half p: no error amplifier device on outp inside xota.xeaq*}
+
+test dve-4.3 {missing op value} -body {
+    set values [dve::read_op [file join $cases dve_ota.op]]
+    dict unset values {@m.xota.xcore.xm7p.msky130_fd_pr__pfet_01v8_lvt[gds]}
+    dve::measure [otaElements dve_core.spice] $values $roles
+} -returnCodes error -match glob -result {*@m.xota.xcore.xm7p.msky130_fd_pr__pfet_01v8_lvt\[gds\] is missing*}
+
+test dve-4.4 {missing resistor conductance} -body {
+    set values [dve::read_op [file join $cases dve_ota.op]]
+    dict unset values dveprobe_xota_xcmfb_xr4
+    dve::measure [otaElements dve_core.spice] $values $roles
+} -returnCodes error -match glob -result {*dveprobe_xota_xcmfb_xr4 is missing*}
+
+test dve-4.5 {NaN value} -body {
+    dve::parse "@m.xota.xcore.xm3p.msky130_fd_pr__nfet_01v8\[gm\] = nan\n"
+} -returnCodes error -match glob -result {*xm3p*is nan*}
+
+test dve-4.6 {truncated line} -body {
+    set text [opText dve_ota.op]
+    dve::parse [string range $text 0 [expr {[string last "= " $text] + 5}]]
+} -returnCodes error -match glob -result {*garbled value*}
+
+test dve-4.7 {line cut before its value} -body {
+    dve::parse "@m.xota.xcore.xm7p.msky130_fd_pr__pfet_01v8_lvt\[gm\] = 8e-06\n@m.xota.xcore.xm7p.msky130_fd\n"
+} -returnCodes error -match glob -result {*line 2: garbled line*}
+
+test dve-4.8 {empty file} -body {
+    dve::read_op [writeScratch empty.op ""]
+} -returnCodes error -match glob -result {*empty.op holds no values}
+
+test dve-4.9 {nonexistent file} -body {
+    dve::read_op [file join $cases dve_nothing.op]
+} -returnCodes error -match glob -result {*cannot read op listing*dve_nothing.op*}
+
+test dve-4.10 {zero transconductance of M9} -body {
+    set values [dve::read_op [file join $cases dve_ota.op]]
+    dict set values {@m.xota.xcore.xm9p.msky130_fd_pr__pfet_01v8_lvt[gm]} 0.0
+    dve::measure [otaElements dve_core.spice] $values $roles
+} -returnCodes error -match glob -result {*gm of M9 in half p is zero}
+
+test dve-4.11 {role table without a ground list} -body {
+    set table $roles
+    dict unset table acground
+    measureCase dve_core.spice dve_ota.op $table
+} -returnCodes error -result {dve: role table has no 'acground'}
+
+test dve-4.12 {chatter is skipped and names are read in lower case} -body {
+    dve::parse "Circuit: test\nDoing analysis at TEMP = 27.0 and TNOM = 27.0\nV(OUT) = 1.5e-01\n"
+} -result {v(out) 0.15}
+
+file delete -force $scratch
+cleanupTests
