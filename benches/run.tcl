@@ -100,7 +100,8 @@ set roles [dict create acground [list vdd 0 \
     [net $core tail] [net $core vbp] [net $core vbn] [net $core vcasn] [net $core vcmfb] \
     [net $core inp] [net $core inn] [net xch.xota.xcmfb sense] [net xch.xota vcm] \
     [net xch.xota.xeap tail] [net xch.xota.xean tail] [net xch.xota.xdac vup] [net xch.xota.xdac vdn] \
-    [net xch.xota.xdac y0] [net xch.xota.xdac y1] [net xch.xota.xdac y2] [net xch.xota.xdac y3] \
+    [net xch.xota.xdac yr0] [net xch.xota.xdac yr1] [net xch.xota.xdac yr2] [net xch.xota.xdac yr3] \
+    [net xch.xota.xdac yo0] [net xch.xota.xdac yo1] [net xch.xota.xdac yo2] [net xch.xota.xdac yo3] \
     trim3 trim2 trim1 trim0]]
 foreach half {p n} {
     dict set roles $half [dict create out [net $core out$half] rep [net $core rep$half] \
@@ -149,7 +150,7 @@ proc contributions {text count} {
     return [lrange [lsort -real -decreasing -index 1 $found] 0 [expr {$count - 1}]]
 }
 
-set trim [trim::search ratio_at -alpha 0.4]
+set trim [trim::search ratio_at -alpha 0.8]
 set code [dict get $trim code]
 puts "trim_code = $code"
 puts "untrimmed_ratio = [dict get $trim untrimmed]"

@@ -3,8 +3,8 @@
 * sense
 xrop outp sense vss sky130_fd_pr__res_xhigh_po w=0.5 l=2220 $ 10 mohm, its load sets the base gain and the dve loop gain
 xron outn sense vss sky130_fd_pr__res_xhigh_po w=0.5 l=2220 $ matched to xrop
-xrrp repp sense vss sky130_fd_pr__res_xhigh_po w=0.5 l=8880 $ 4 x xrop on the replica, so the dve cancels the sense load
-xrrn repn sense vss sky130_fd_pr__res_xhigh_po w=0.5 l=8880 $ matched to xrrp
+xrrp repp sense vss sky130_fd_pr__res_xhigh_po w=0.5 l=8500 $ 4 x xrop less 4 %, so the dve cancels the sense load and the part of the folding node conductance the replica lacks
+xrrn repn sense vss sky130_fd_pr__res_xhigh_po w=0.5 l=8500 $ matched to xrrp
 xcfp outp sense sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pf, speeds the common-mode sense and compensates the differential loop
 xcfn outn sense sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ matched to xcfp
 

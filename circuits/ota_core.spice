@@ -8,8 +8,8 @@ xmcb casb vcasn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.15 as=0.15 
 
 * input pair and tail
 xmt tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=24 ad=27.8 as=27.8 pd=206 ps=206 $ 12 uA, 24 unit fingers, vdsat near 0.1 v at ss_cold
-xm1p foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=20 ad=58 as=58 pd=412 ps=412 $ 6 uA weak inversion, 400 um2 for flicker, well on source for headroom
-xm1n foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=20 ad=58 as=58 pd=412 ps=412 $ matched to xm1p
+xm1p foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=4 nf=40 ad=116 as=116 pd=823 ps=823 $ 6 uA weak inversion, 1600 um2 for flicker; 4 um keeps its output conductance small, which the replica cannot copy
+xm1n foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=4 nf=40 ad=116 as=116 pd=823 ps=823 $ matched to xm1p
 
 * folding sinks
 xm5p foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=20 nf=6 ad=4.35 as=4.35 pd=33.5 ps=33.5 $ 6 fingers of the master, leaves the cmfb sink near 1 uA, mid range

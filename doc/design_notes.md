@@ -32,8 +32,12 @@ The long PMOS cells that return the trim current (l=4 at first) still added 0.44
 ## Off trim cells leaked between the halves
 A switched-off cell pair still joined the two replica nodes through its tail node, and at 70 C that leakage moved the ratio by +3.5. Pulling the tail node to vss forward-biased the cells' drain junctions, because their wells sit on the tail node, and the amplifier lost its gain. The cells' gates are now switched to vdd when their step is off.
 
-## Trim step drifting with temperature
-NMOS trim cells drift differently from the input pair's output conductance, which the replica must cover and which doubles from 27 C to 70 C. The trim cells are now low-threshold PMOS at the input pair's length, and the ratio at code 8 moves from -0.19 at 0 C to -0.23 at 70 C (ota measurement at tt, codes 0 to 15).
+## Ratio drifting with supply and temperature
+The first full sign-off run held the trim code chosen at 1.5 V and 27 C and found the ratio above unity in 43 of 360 held conditions, up to 3.2 at ff_hot, 1.6 V and 0 C. Three causes were found and fixed in turn:
+- The input pair's output conductance, which the replica cannot copy, doubled from 27 C to 70 C at 2 um. The pair is now 4 um long (400/4), which holds the ratio with no trim within 0.3 over temperature.
+- The trim cells' gates sat at the cascode bias while their drains follow 0.4 vdd, so their drain voltage and conductance moved with the supply, and at 1.3 V they lost headroom. Their gates now sit at vcm.
+- The cells' conductance still grows by about half from 27 C to 70 C at any length, because they run in weak inversion at a fixed current. A code now switches k units onto the replica drains and 4 (15 - k) units onto the outputs, so the two sides balance at mid code and the drift cancels there. The part of the folding node conductance the replica lacks is supplied by a replica sense resistor 4 % short of four times the output one, which drifts with nothing.
+With these, the ratio at code 8 is -0.12 at 0 C, -0.03 at 27 C and 0.23 at 70 C, and -0.78 at 1.3 V and 0.08 at 1.6 V (ota measurement at tt, no mismatch). The remaining drift grows with the distance from mid code, so the search lowers its target by 0.8 times the amount cancelled.
 
 ## Channel close to oscillation
 The first channel had 10 dB of peaking at 168 kHz (about 20 degrees of margin). The CMFB feedforward capacitors were raised to 1 pF, which loads the outputs differentially and speeds the common-mode sense. The loop bench now gives 66 degrees, with the DVE loop at 70 and the CMFB loop at 49.
