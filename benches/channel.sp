@@ -15,7 +15,6 @@ clp outp 0 1p
 cln outn 0 1p
 
 .control
-op
 ac dec 40 1e-4 1e7
 let gain = db(v(outp)-v(outn))
 meas ac gain_db find gain at=1e3

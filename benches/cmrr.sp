@@ -16,7 +16,6 @@ clp outp 0 1p
 cln outn 0 1p
 
 .control
-op
 ac lin 1 50 50
 let differential = mag(v(outp)-v(outn))
 alter vsp ac=0

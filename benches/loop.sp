@@ -26,7 +26,6 @@ icmfb 0 xch.xota.vcmfb dc 0 ac 0
 * the margin is the angle between the loop gain at its last unity crossing and -1, which also holds
 * for the common-mode loop, whose plant is unstable on its own because the dve over-cancels in common mode
 .control
-op
 alter iinp acmag=0.5
 alter iinn acmag=-0.5
 ac dec 20 1 1e8

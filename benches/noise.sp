@@ -15,7 +15,6 @@ clp outp 0 1p
 cln outn 0 1p
 
 .control
-op
 noise v(outp,outn) vs dec 20 1 5k 1
 setplot noise2
 let noise_uvrms = inoise_total*1e6

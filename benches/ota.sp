@@ -16,7 +16,6 @@ cln outn 0 1p
 
 * the amplifier's own pins are probed, so the feedback network drops out of the ratio
 .control
-op
 ac lin 1 1e-3 1e-3
 let gain = (v(outn)-v(outp))/(v(xch.gp)-v(xch.gn))
 let gain_real = real(gain)

@@ -70,13 +70,45 @@ proc search_header {text} {
     return $text
 }
 
-proc deck {header body control} {
+proc deck {header body control {extra {}}} {
     global upper env
     set lines [list "* ulura $::bench" ".include \"$header\"" ".include \"$env(SIGNOFF_NETLIST)\""]
     foreach path $upper {
         lappend lines ".include \"$path\""
     }
-    return [join [concat $lines $body $control [list .end]] \n]
+    return [join [concat $lines $extra $body $control [list .end]] \n]
+}
+
+# gmin stepping can land the kit's behavioural poly resistors on a state tens of kilovolts
+# away, and source stepping alone sometimes fails. each run therefore opens with an
+# operating point checked against the rails, and a run that fails the check or falls
+# back to a transient operating point is repeated once with source stepping alone
+proc checked_op {name} {
+    global watched
+    return [list "op" "print [join [lmap node $watched {string cat v( $node )}]]"]
+}
+
+proc plausible {text} {
+    global watched
+    set values [dve::parse $text]
+    foreach node $watched {
+        set volts [dict get $values "v($node)"]
+        if {$volts < -0.3 || $volts > 2.0} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc simulate {header body control name} {
+    global folder
+    set control [linsert $control 1 {*}[checked_op $name]]
+    foreach extra {{} {.option gminsteps=0}} {
+        if {[catch {spice::run $folder [deck $header $body $control $extra] -name $name} text] == 0 && [plausible $text]} {
+            return $text
+        }
+    }
+    error "run.tcl: $name found no plausible operating point with either stepping method: [string range $text 0 300]"
 }
 
 lassign [split_deck [file join $root benches $bench.sp]] body control
@@ -107,15 +139,16 @@ foreach half {p n} {
     dict set roles $half [dict create out [net $core out$half] rep [net $core rep$half] \
         vg [net $core vg$half] fold [net $core fold$half] ea xch.xota.xea$half]
 }
-set measure_control [concat [list .control op] [dve::print_lines $elements $roles] \
+set watched [list outp outn [net xch.xota.xcmfb sense] [net $core repp] [net $core repn]]
+set measure_control [concat [list .control] [dve::print_lines $elements $roles] \
     [list "ac lin 1 1e-3 1e-3"] [dve::resistor_lines $elements $roles] [list .endc]]
 set excitation [list "idveexcite 0 [net $core inp] dc 0 ac 1e-9"]
 
 set runs 0
 proc measure_at {header code} {
-    global body measure_control excitation elements roles folder runs
+    global body measure_control excitation elements roles runs
     incr runs
-    set text [spice::run $folder [deck $header [concat [with_code $body $code] $excitation] $measure_control] -name measure$runs.sp]
+    set text [simulate $header [concat [with_code $body $code] $excitation] $measure_control measure$runs.sp]
     return [dve::measure $elements [dve::parse $text] $roles]
 }
 proc ratio_at {code} {
@@ -131,9 +164,9 @@ proc figures {text} {
     return $found
 }
 proc final {code} {
-    global body control header folder runs
+    global body control header runs
     incr runs
-    return [spice::run $folder [deck $header [with_code $body $code] $control] -name final$runs.sp]
+    return [simulate $header [with_code $body $code] $control final$runs.sp]
 }
 
 # the largest device contributions to the input-referred noise, in uVrms
@@ -150,7 +183,7 @@ proc contributions {text count} {
     return [lrange [lsort -real -decreasing -index 1 $found] 0 [expr {$count - 1}]]
 }
 
-set trim [trim::search ratio_at -alpha 0.8]
+set trim [trim::search ratio_at -alpha 0.3]
 set code [dict get $trim code]
 puts "trim_code = $code"
 puts "untrimmed_ratio = [dict get $trim untrimmed]"

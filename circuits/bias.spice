@@ -1,4 +1,4 @@
-.subckt ulura_bias vdd vss ibp ibn icas iset vcm
+.subckt ulura_bias vdd vss ibp ibn icas iset vcm vtrim
 
 * reference loop
 * the pair mixes standard and low vt at equal size, so the resistor carries the threshold step
@@ -25,8 +25,8 @@ xmps iset p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=6 nf=2 ad=1.16 as=1.16 pd=
 
 * common-mode divider
 xrd1 vdd d1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ five equal segments of 1 meg hold the ratio
-xrd2 d1 d2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ matches xrd1
-xrd3 d2 vcm vss sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ matches xrd1
+xrd2 d1 vtrim vss sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ matches xrd1
+xrd3 vtrim vcm vss sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ matches xrd1
 xrd4 vcm d4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ matches xrd1
 xrd5 d4 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ matches xrd1
 

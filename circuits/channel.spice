@@ -1,8 +1,8 @@
 .subckt ulura_channel vdd vss inp inn outp outn trim3 trim2 trim1 trim0
 
 * amplifier, crossed so that outp follows inp
-xota vdd vss gp gn outn outp vcm trim3 trim2 trim1 trim0 vbp vbn vcasn ulura_ota
-xbias vdd vss vbp vbn vcasn iset vcm ulura_bias
+xota vdd vss gp gn outn outp vcm vtrim trim3 trim2 trim1 trim0 vbp vbn vcasn ulura_ota
+xbias vdd vss vbp vbn vcasn iset vcm vtrim ulura_bias
 xsettle vdd vss iset gn outn gp outp ulura_settle
 
 * feedback

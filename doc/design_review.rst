@@ -30,8 +30,8 @@ The plan was reviewed before design work, and later by a second reading of the p
    * - DR4
      - The held trim ratio drifts past unity over temperature and one step was coarse.
      - high
-     - One step moves the ratio by 0.3. The trim cells are low-threshold PMOS at the input pair's length, so the trim conductance tracks the conductance it replaces. The search aims at 0.5, lowered by 0.4 times the amount cancelled.
-     - The ota bench prints the untrimmed ratio, the code, each half's ratio and the sign of the simulated gain, at every corner and at both supply and temperature extremes (``signoff run``). Nominal tt, code 8: ratio -0.19 at 0 C, -0.16 at 27 C, -0.23 at 70 C.
+     - One step moves the ratio by 0.3. The input pair is 4 um long, so the folding node conductance the replica lacks hardly moves. A code switches trim units onto the replica drains and, complemented and four times larger, onto the outputs, so the cells' own drift cancels at mid code. The search aims at 0.5, lowered by 0.3 times the amount cancelled.
+     - The ota bench prints the untrimmed ratio, the code, each half's ratio and the sign of the simulated gain, at every corner and at both supply and temperature extremes (``signoff run``). Nominal tt, code 8: ratio -0.12 at 0 C, -0.07 at 27 C, -0.15 at 70 C, -0.95 at 1.3 V, 0.04 at 1.6 V.
    * - DR5
      - The PMOS pairs run out of headroom at ss_cold, and the error amplifiers stop above an output of about 0.65 V.
      - high
@@ -67,3 +67,13 @@ The plan was reviewed before design work, and later by a second reading of the p
      - high
      - The kit's n-well diode, with the drawn well area, sits at each midpoint, and the pseudo-resistor was resized with it present.
      - The highpass row at ff_hot in ``signoff run``. The pseudo-resistor's own bench: 0.58 Hz at ff_hot with the diodes.
+   * - C1
+     - Change to the plan: trim cells on the replica folding node needed tens of nA a unit, and their noise reaches the output N times over.
+     - high
+     - The cells sit on the replica drains and the outputs instead, as pairs whose tails are differential virtual grounds.
+     - Noise bench contributions (no trim device among the eight largest at tt). The ota bench's ratio against the simulated gain (``ota_ratio_agreement``).
+   * - C2
+     - Change to the plan: with trim conductance to the rails the common mode over-cancels, the CMFB faces an unstable plant, and the common mode oscillated between 0.23 V and 1.1 V.
+     - high
+     - Trim conductance is added in differential mode only, through the cell pairs.
+     - Common-mode output resistance +180 Mohm at codes 0, 8 and 15 (hand ac run at tt); ``loop.cmfb_pm_deg`` at every corner in ``signoff run``.

@@ -35,9 +35,9 @@ A switched-off cell pair still joined the two replica nodes through its tail nod
 ## Ratio drifting with supply and temperature
 The first full sign-off run held the trim code chosen at 1.5 V and 27 C and found the ratio above unity in 43 of 360 held conditions, up to 3.2 at ff_hot, 1.6 V and 0 C. Three causes were found and fixed in turn:
 - The input pair's output conductance, which the replica cannot copy, doubled from 27 C to 70 C at 2 um. The pair is now 4 um long (400/4), which holds the ratio with no trim within 0.3 over temperature.
-- The trim cells' gates sat at the cascode bias while their drains follow 0.4 vdd, so their drain voltage and conductance moved with the supply, and at 1.3 V they lost headroom. Their gates now sit at vcm.
+- The trim cells' gates sat at the cascode bias while their drains follow 0.4 vdd, so their drain voltage and conductance moved with the supply, and at 1.3 V they lost headroom. With the gates at vcm the cells sat too near the edge of saturation, and at 70 C and 1.6 V the ratio still rose by 3.7 in some samples. The gates now take 0.6 vdd (vtrim) from the common-mode divider, which keeps the cells saturated at every supply.
 - The cells' conductance still grows by about half from 27 C to 70 C at any length, because they run in weak inversion at a fixed current. A code now switches k units onto the replica drains and 4 (15 - k) units onto the outputs, so the two sides balance at mid code and the drift cancels there. The part of the folding node conductance the replica lacks is supplied by a replica sense resistor 4 % short of four times the output one, which drifts with nothing.
-With these, the ratio at code 8 is -0.12 at 0 C, -0.03 at 27 C and 0.23 at 70 C, and -0.78 at 1.3 V and 0.08 at 1.6 V (ota measurement at tt, no mismatch). The remaining drift grows with the distance from mid code, so the search lowers its target by 0.8 times the amount cancelled.
+With these, the ratio at code 8 is -0.12 at 0 C, -0.07 at 27 C, -0.15 at 70 C, -0.95 at 1.3 V, 0.04 at 1.6 V and 0.01 at 70 C and 1.6 V (ota measurement at tt, no mismatch). The search lowers its target by 0.3 times the amount cancelled, because the remaining drift grows with the distance from mid code.
 
 ## Channel close to oscillation
 The first channel had 10 dB of peaking at 168 kHz (about 20 degrees of margin). The CMFB feedforward capacitors were raised to 1 pF, which loads the outputs differentially and speeds the common-mode sense. The loop bench now gives 66 degrees, with the DVE loop at 70 and the CMFB loop at 49.
@@ -62,3 +62,6 @@ A gmin-stepping note on stderr landed inside a printed vector name and garbled t
 
 ## A failed operating point with behavioural sources
 The function deck's single-bin Fourier terms, written as B sources, made one trim code's operating point fall back to a transient one. The terms are now computed with `let` after the transient.
+
+## vcm pulled up at ff_hot
+With the trim cell gates fed from vcm, the off steps held their gates at vdd through short pass devices. At ff_hot their leakage into the high-impedance vcm divider lifted vcm from 0.64 V to 0.95 V, and the whole channel followed: the high-pass corner rose to 1.97 Hz and the noise, the start-up common mode and the open-loop gain all failed there. Both pass devices are now 4 um long, and vcm is 0.641 V at ff_hot.
