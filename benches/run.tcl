@@ -103,7 +103,7 @@ proc plausible {text} {
 proc simulate {header body control name} {
     global folder
     set control [linsert $control 1 {*}[checked_op $name]]
-    foreach extra {{} {.option gminsteps=0}} {
+    foreach extra {{} {{.option gminsteps=0}}} {
         if {[catch {spice::run $folder [deck $header $body $control $extra] -name $name} text] == 0 && [plausible $text]} {
             return $text
         }

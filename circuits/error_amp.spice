@@ -11,7 +11,8 @@ xmo vg mir vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 
 
 * diode branch
 xmd vg vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=20 nf=4 ad=0.73 as=0.73 pd=6.2 ps=6.2 $ copy of the dve load, sets the plain mirror gate voltage
-xms vg vbn vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=20 nf=4 ad=0.73 as=0.73 pd=7.4 ps=7.4 $ four fingers of the replica sink, so the diode carries n times the replica current
+xms vg vbn ms vss sky130_fd_pr__nfet_01v8 w=5.04 l=20 nf=8 ad=1.46 as=1.46 pd=14.7 ps=14.7 $ four times the replica sink in the same two-high stack, so the diode carries n times the replica current
+xmsb ms vbn vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=20 nf=8 ad=1.46 as=1.46 pd=14.7 ps=14.7 $ lower half of xms
 
 * wire loads
 cwvg vg vss 10f

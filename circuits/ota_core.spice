@@ -28,8 +28,10 @@ xm9p repp vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.63 l=20 nf=1 ad=0.18 as=0.
 xm9n repn vgn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.63 l=20 nf=1 ad=0.18 as=0.18 pd=1.84 ps=1.84 $ matched to xm9p
 xm4p repp vcasn foldrp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ one finger of xm3p, same density
 xm4n repn vcasn foldrn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ matched to xm4p
-xm6p foldrp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=20 nf=1 ad=0.18 as=0.18 pd=1.84 ps=1.84 $ replica sink straight from the bias, its noise reaches the output n times over
-xm6n foldrn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=20 nf=1 ad=0.18 as=0.18 pd=1.84 ps=1.84 $ matched to xm6p
+xm6p foldrp vbn m6p vss sky130_fd_pr__nfet_01v8 w=1.26 l=20 nf=2 ad=0.37 as=0.37 pd=3.7 ps=3.7 $ replica sink from the bias, two in series for 40 um, because its flicker noise reaches the output n times over
+xm6pb m6p vbn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=20 nf=2 ad=0.37 as=0.37 pd=3.7 ps=3.7 $ lower half of xm6p
+xm6n foldrn vbn m6n vss sky130_fd_pr__nfet_01v8 w=1.26 l=20 nf=2 ad=0.37 as=0.37 pd=3.7 ps=3.7 $ matched to xm6p
+xm6nb m6n vbn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=20 nf=2 ad=0.37 as=0.37 pd=3.7 ps=3.7 $ lower half of xm6n
 
 * replica node capacitors
 xcrp repp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ makes the replica node the dominant pole of the dve loop

@@ -49,7 +49,7 @@ Two low-threshold PMOS in anti-series leaked 14 pA at ff_hot, which gave 3.8 Goh
 With the pseudo-resistor above 100 Tohm at tt, femtoamperes of junction leakage from the NMOS settle switch pulled the amplifier inputs to 0.23 V. The settle switches are now PMOS with their wells on the output side, so the junctions at the amplifier input sit at zero bias, and the inputs rest 28 mV below the outputs.
 
 ## False operating points
-With the input common mode undetermined, ngspice's gmin stepping found a state with the CMFB sense node at -28 kV, which the kit's behavioural poly resistor allows. Every deck now carries a `.nodeset` of the outputs, the replica drains and the sense node at 0.4 vdd.
+ngspice's gmin stepping sometimes lands on a state with the CMFB sense node near -28 kV, which the kit's behavioural poly resistor allows. The ota bench then reported a gain of -33 dB at tt for one sample, and the trim search had chosen its code from the same false state. A `.nodeset` of the outputs, the replica drains and the sense node did not prevent it. Source stepping alone finds the right state there but fails elsewhere (56 of 480 runs in one full run). Every run of `benches/run.tcl` now opens with an operating point whose outputs, replica drains and sense node are checked against the rails, and a run that fails the check, or falls back to a transient operating point, is repeated once with source stepping alone.
 
 ## Poly resistors cannot be read from an operating point
 The body of the kit's xhigh_po resistor is a behavioural source with no readable resistance. Probe copies appended to the deck were tried, but under mismatch adding any kit device redraws every kit resistor before it. Each resistor is now measured where it sits, from an ac run: the current through its plain head resistor over the voltage across it.
@@ -65,3 +65,6 @@ The function deck's single-bin Fourier terms, written as B sources, made one tri
 
 ## vcm pulled up at ff_hot
 With the trim cell gates fed from vcm, the off steps held their gates at vdd through short pass devices. At ff_hot their leakage into the high-impedance vcm divider lifted vcm from 0.64 V to 0.95 V, and the whole channel followed: the high-pass corner rose to 1.97 Hz and the noise, the start-up common mode and the open-loop gain all failed there. Both pass devices are now 4 um long, and vcm is 0.641 V at ff_hot.
+
+## Noise and common mode at ff_hot
+At ff_hot the noise reached 5.14 uVrms, with the replica sinks second only to the folding sinks, and the output common mode after start-up sat 50.7 mV from vcm. The replica sinks and the error amplifiers' diode sinks are now two 20 um devices in series, which cuts their flicker noise fourfold, and the CMFB pair is twice as wide, which raises its gain in weak inversion. ff_hot now gives 4.61 uVrms and 31 mV (noise and startup benches, no mismatch).
