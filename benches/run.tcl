@@ -81,11 +81,15 @@ proc deck {header body control {extra {}}} {
 
 # gmin stepping can land the kit's behavioural poly resistors on a state tens of kilovolts
 # away, and source stepping alone sometimes fails. each run therefore opens with an
-# operating point checked against the rails, and a run that fails the check or falls
-# back to a transient operating point is repeated once with source stepping alone
+# operating point checked against the rails. a run that fails the check, or falls back
+# to a transient operating point (which can leave the settle timer on), is repeated with
+# the node voltages of the last good operating point as a nodeset, then with source
+# stepping alone, then with both
+set nodeset {}
+
 proc checked_op {name} {
     global watched
-    return [list "op" "print [join [lmap node $watched {string cat v( $node )}]]"]
+    return [list "op" "print [join [lmap node $watched {string cat v( $node )}]]" "print all > $name.state"]
 }
 
 proc plausible {text} {
@@ -100,15 +104,37 @@ proc plausible {text} {
     return 1
 }
 
+proc remember {name} {
+    global folder nodeset
+    set path [file join $folder $name.state]
+    if {![file readable $path]} {
+        return
+    }
+    set channel [open $path]
+    set lines {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\s*([A-Za-z0-9_.]+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> node volts] &&
+            $node ni {time frequency}} {
+            lappend lines "v($node)=$volts"
+        }
+    }
+    close $channel
+    if {[llength $lines]} {
+        set nodeset [list ".nodeset [join $lines]"]
+    }
+}
+
 proc simulate {header body control name} {
-    global folder
+    global folder nodeset
     set control [linsert $control 1 {*}[checked_op $name]]
-    foreach extra {{} {{.option gminsteps=0}}} {
+    set source {.option gminsteps=0}
+    foreach extra [list {} $nodeset [list $source] [concat $nodeset [list $source]]] {
         if {[catch {spice::run $folder [deck $header $body $control $extra] -name $name} text] == 0 && [plausible $text]} {
+            remember $name
             return $text
         }
     }
-    error "run.tcl: $name found no plausible operating point with either stepping method: [string range $text 0 300]"
+    error "run.tcl: $name found no plausible operating point by any of its methods: [string range $text 0 300]"
 }
 
 lassign [split_deck [file join $root benches $bench.sp]] body control

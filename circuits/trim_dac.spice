@@ -26,6 +26,7 @@ xtpr0 yr0 vup tr0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.85 l=4 nf=2 ad=0.246 as=0.
 xspr0 tr0 trimn0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.85 l=0.35 nf=2 ad=0.246 as=0.246 pd=2.86 ps=2.86 $ switch in deep triode
 xgnr0 gr0 trim0 vtrim vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes vtrim to the cell gates while the step is on; long, because off it holds vdd against vtrim and its leakage would pull the divider up at 70 c
 xgpr0 gr0 trim0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the cell gates at vdd while the step is off, so they cannot leak between the halves; long so its own leakage stays out of vtrim
+xypr0 yr0 trim0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ties the idle tail node to vdd, where the cells' wells belong, instead of leaving it floating
 xcnr0p repp vdn snr0p vss sky130_fd_pr__nfet_01v8 w=0.43 l=16 nf=1 ad=0.125 as=0.125 pd=1.44 ps=1.44 $ returns the dc current of the pmos cell
 xsnr0p snr0p trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.43 l=0.15 nf=1 ad=0.125 as=0.125 pd=1.44 ps=1.44 $ switch
 xcnr0n repn vdn snr0n vss sky130_fd_pr__nfet_01v8 w=0.43 l=16 nf=1 ad=0.125 as=0.125 pd=1.44 ps=1.44 $ returns the dc current of the pmos cell
@@ -36,6 +37,7 @@ xtpo0 yo0 vup to0 vdd sky130_fd_pr__pfet_01v8_lvt w=3.37 l=4 nf=8 ad=0.977 as=0.
 xspo0 to0 trim0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.37 l=0.35 nf=8 ad=0.977 as=0.977 pd=11.38 ps=11.38 $ switch in deep triode
 xgno0 go0 trimn0 vtrim vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes vtrim to the cell gates while the step is on; long, because off it holds vdd against vtrim and its leakage would pull the divider up at 70 c
 xgpo0 go0 trimn0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the cell gates at vdd while the step is off, so they cannot leak between the halves; long so its own leakage stays out of vtrim
+xypo0 yo0 trimn0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ties the idle tail node to vdd, where the cells' wells belong, instead of leaving it floating
 xcno0p outp vdn sno0p vss sky130_fd_pr__nfet_01v8 w=1.69 l=16 nf=4 ad=0.49 as=0.49 pd=5.7 ps=5.7 $ returns the dc current of the pmos cell
 xsno0p sno0p trimn0 vss vss sky130_fd_pr__nfet_01v8 w=1.69 l=0.15 nf=4 ad=0.49 as=0.49 pd=5.7 ps=5.7 $ switch
 xcno0n outn vdn sno0n vss sky130_fd_pr__nfet_01v8 w=1.69 l=16 nf=4 ad=0.49 as=0.49 pd=5.7 ps=5.7 $ returns the dc current of the pmos cell
@@ -50,6 +52,7 @@ xtpr1 yr1 vup tr1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.69 l=4 nf=4 ad=0.49 as=0.4
 xspr1 tr1 trimn1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.69 l=0.35 nf=4 ad=0.49 as=0.49 pd=5.7 ps=5.7 $ switch in deep triode
 xgnr1 gr1 trim1 vtrim vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes vtrim to the cell gates while the step is on; long, because off it holds vdd against vtrim and its leakage would pull the divider up at 70 c
 xgpr1 gr1 trim1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the cell gates at vdd while the step is off, so they cannot leak between the halves; long so its own leakage stays out of vtrim
+xypr1 yr1 trim1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ties the idle tail node to vdd, where the cells' wells belong, instead of leaving it floating
 xcnr1p repp vdn snr1p vss sky130_fd_pr__nfet_01v8 w=0.85 l=16 nf=2 ad=0.246 as=0.246 pd=2.86 ps=2.86 $ returns the dc current of the pmos cell
 xsnr1p snr1p trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 nf=2 ad=0.246 as=0.246 pd=2.86 ps=2.86 $ switch
 xcnr1n repn vdn snr1n vss sky130_fd_pr__nfet_01v8 w=0.85 l=16 nf=2 ad=0.246 as=0.246 pd=2.86 ps=2.86 $ returns the dc current of the pmos cell
@@ -60,6 +63,7 @@ xtpo1 yo1 vup to1 vdd sky130_fd_pr__pfet_01v8_lvt w=6.73 l=4 nf=16 ad=1.952 as=1
 xspo1 to1 trim1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.73 l=0.35 nf=16 ad=1.952 as=1.952 pd=22.74 ps=22.74 $ switch in deep triode
 xgno1 go1 trimn1 vtrim vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes vtrim to the cell gates while the step is on; long, because off it holds vdd against vtrim and its leakage would pull the divider up at 70 c
 xgpo1 go1 trimn1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the cell gates at vdd while the step is off, so they cannot leak between the halves; long so its own leakage stays out of vtrim
+xypo1 yo1 trimn1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ties the idle tail node to vdd, where the cells' wells belong, instead of leaving it floating
 xcno1p outp vdn sno1p vss sky130_fd_pr__nfet_01v8 w=3.37 l=16 nf=8 ad=0.977 as=0.977 pd=11.38 ps=11.38 $ returns the dc current of the pmos cell
 xsno1p sno1p trimn1 vss vss sky130_fd_pr__nfet_01v8 w=3.37 l=0.15 nf=8 ad=0.977 as=0.977 pd=11.38 ps=11.38 $ switch
 xcno1n outn vdn sno1n vss sky130_fd_pr__nfet_01v8 w=3.37 l=16 nf=8 ad=0.977 as=0.977 pd=11.38 ps=11.38 $ returns the dc current of the pmos cell
@@ -74,6 +78,7 @@ xtpr2 yr2 vup tr2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.37 l=4 nf=8 ad=0.977 as=0.
 xspr2 tr2 trimn2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.37 l=0.35 nf=8 ad=0.977 as=0.977 pd=11.38 ps=11.38 $ switch in deep triode
 xgnr2 gr2 trim2 vtrim vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes vtrim to the cell gates while the step is on; long, because off it holds vdd against vtrim and its leakage would pull the divider up at 70 c
 xgpr2 gr2 trim2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the cell gates at vdd while the step is off, so they cannot leak between the halves; long so its own leakage stays out of vtrim
+xypr2 yr2 trim2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ties the idle tail node to vdd, where the cells' wells belong, instead of leaving it floating
 xcnr2p repp vdn snr2p vss sky130_fd_pr__nfet_01v8 w=1.69 l=16 nf=4 ad=0.49 as=0.49 pd=5.7 ps=5.7 $ returns the dc current of the pmos cell
 xsnr2p snr2p trim2 vss vss sky130_fd_pr__nfet_01v8 w=1.69 l=0.15 nf=4 ad=0.49 as=0.49 pd=5.7 ps=5.7 $ switch
 xcnr2n repn vdn snr2n vss sky130_fd_pr__nfet_01v8 w=1.69 l=16 nf=4 ad=0.49 as=0.49 pd=5.7 ps=5.7 $ returns the dc current of the pmos cell
@@ -84,6 +89,7 @@ xtpo2 yo2 vup to2 vdd sky130_fd_pr__pfet_01v8_lvt w=13.45 l=4 nf=32 ad=3.9 as=3.
 xspo2 to2 trim2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.45 l=0.35 nf=32 ad=3.9 as=3.9 pd=45.46 ps=45.46 $ switch in deep triode
 xgno2 go2 trimn2 vtrim vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes vtrim to the cell gates while the step is on; long, because off it holds vdd against vtrim and its leakage would pull the divider up at 70 c
 xgpo2 go2 trimn2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the cell gates at vdd while the step is off, so they cannot leak between the halves; long so its own leakage stays out of vtrim
+xypo2 yo2 trimn2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ties the idle tail node to vdd, where the cells' wells belong, instead of leaving it floating
 xcno2p outp vdn sno2p vss sky130_fd_pr__nfet_01v8 w=6.73 l=16 nf=16 ad=1.952 as=1.952 pd=22.74 ps=22.74 $ returns the dc current of the pmos cell
 xsno2p sno2p trimn2 vss vss sky130_fd_pr__nfet_01v8 w=6.73 l=0.15 nf=16 ad=1.952 as=1.952 pd=22.74 ps=22.74 $ switch
 xcno2n outn vdn sno2n vss sky130_fd_pr__nfet_01v8 w=6.73 l=16 nf=16 ad=1.952 as=1.952 pd=22.74 ps=22.74 $ returns the dc current of the pmos cell
@@ -98,6 +104,7 @@ xtpr3 yr3 vup tr3 vdd sky130_fd_pr__pfet_01v8_lvt w=6.73 l=4 nf=16 ad=1.952 as=1
 xspr3 tr3 trimn3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.73 l=0.35 nf=16 ad=1.952 as=1.952 pd=22.74 ps=22.74 $ switch in deep triode
 xgnr3 gr3 trim3 vtrim vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes vtrim to the cell gates while the step is on; long, because off it holds vdd against vtrim and its leakage would pull the divider up at 70 c
 xgpr3 gr3 trim3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the cell gates at vdd while the step is off, so they cannot leak between the halves; long so its own leakage stays out of vtrim
+xypr3 yr3 trim3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ties the idle tail node to vdd, where the cells' wells belong, instead of leaving it floating
 xcnr3p repp vdn snr3p vss sky130_fd_pr__nfet_01v8 w=3.37 l=16 nf=8 ad=0.977 as=0.977 pd=11.38 ps=11.38 $ returns the dc current of the pmos cell
 xsnr3p snr3p trim3 vss vss sky130_fd_pr__nfet_01v8 w=3.37 l=0.15 nf=8 ad=0.977 as=0.977 pd=11.38 ps=11.38 $ switch
 xcnr3n repn vdn snr3n vss sky130_fd_pr__nfet_01v8 w=3.37 l=16 nf=8 ad=0.977 as=0.977 pd=11.38 ps=11.38 $ returns the dc current of the pmos cell
@@ -108,6 +115,7 @@ xtpo3 yo3 vup to3 vdd sky130_fd_pr__pfet_01v8_lvt w=26.89 l=4 nf=64 ad=7.798 as=
 xspo3 to3 trim3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26.89 l=0.35 nf=64 ad=7.798 as=7.798 pd=90.9 ps=90.9 $ switch in deep triode
 xgno3 go3 trimn3 vtrim vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes vtrim to the cell gates while the step is on; long, because off it holds vdd against vtrim and its leakage would pull the divider up at 70 c
 xgpo3 go3 trimn3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the cell gates at vdd while the step is off, so they cannot leak between the halves; long so its own leakage stays out of vtrim
+xypo3 yo3 trimn3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ties the idle tail node to vdd, where the cells' wells belong, instead of leaving it floating
 xcno3p outp vdn sno3p vss sky130_fd_pr__nfet_01v8 w=13.45 l=16 nf=32 ad=3.9 as=3.9 pd=45.46 ps=45.46 $ returns the dc current of the pmos cell
 xsno3p sno3p trimn3 vss vss sky130_fd_pr__nfet_01v8 w=13.45 l=0.15 nf=32 ad=3.9 as=3.9 pd=45.46 ps=45.46 $ switch
 xcno3n outn vdn sno3n vss sky130_fd_pr__nfet_01v8 w=13.45 l=16 nf=32 ad=3.9 as=3.9 pd=45.46 ps=45.46 $ returns the dc current of the pmos cell

@@ -67,16 +67,7 @@ proc netlist::AddText {db text file} {
                     error "netlist: nested .subckt '[lindex $words 1]' in '$file'"
                 }
                 set current [lindex $words 1]
-                set ports {}
-                set params {}
-                foreach word [lrange $words 2 end] {
-                    if {[string match *=* $word]} {
-                        lassign [split $word =] key value
-                        dict set params $key $value
-                    } elseif {$word ne "params:"} {
-                        lappend ports $word
-                    }
-                }
+                lassign [Split [lsearch -all -inline -not -exact [lrange $words 2 end] params:]] ports params
                 dict set db subckts $current [dict create ports $ports params $params body {} file $file]
             }
             .ends {
@@ -129,19 +120,25 @@ proc netlist::Kind {model} {
     return other
 }
 
-# instance line to name, nets, cell and parameters
-proc netlist::Instance {words} {
-    set name [lindex $words 0]
-    set nets {}
+# words to positional words and key=value parameters
+proc netlist::Split {words} {
+    set positional {}
     set params {}
-    foreach word [lrange $words 1 end] {
+    foreach word $words {
         if {[string match *=* $word]} {
             lassign [split $word =] key value
             dict set params $key $value
         } else {
-            lappend nets $word
+            lappend positional $word
         }
     }
+    return [list $positional $params]
+}
+
+# instance line to name, nets, cell and parameters
+proc netlist::Instance {words} {
+    set name [lindex $words 0]
+    lassign [Split [lrange $words 1 end]] nets params
     if {[llength $nets] < 1} {
         error "netlist: instance '$name' names no cell"
     }

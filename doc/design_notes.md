@@ -68,3 +68,6 @@ With the trim cell gates fed from vcm, the off steps held their gates at vdd thr
 
 ## Noise and common mode at ff_hot
 At ff_hot the noise reached 5.14 uVrms, with the replica sinks second only to the folding sinks, and the output common mode after start-up sat 50.7 mV from vcm. The replica sinks and the error amplifiers' diode sinks are now two 20 um devices in series, which cuts their flicker noise fourfold, and the CMFB pair is twice as wide, which raises its gain in weak inversion. ff_hot now gives 4.61 uVrms and 31 mV (noise and startup benches, no mismatch).
+
+## Idle trim tails left floating
+An idle step's tail node had no DC path once its cells and its tail were both off. At tt, 70 C and 1.6 V one sample's operating point then failed every stepping method, and at ss_cold another sample held a ratio of -9.1 because its idle tails had drifted. Each idle tail node is now tied to vdd, which is also where the cells' wells belong while they are off.
