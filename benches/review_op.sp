@@ -18,7 +18,6 @@ foreach setting 0 8 15
   alterparam code=$setting
   reset
   op
-  echo "code = $setting"
   let cmfb_gate_v = v(xch.xota.vcmfb)
   let leg_p_ua = 1e6*@m.xch.xota.xcore.xm7p.msky130_fd_pr__pfet_01v8_lvt[id]
   let leg_n_ua = 1e6*@m.xch.xota.xcore.xm7n.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -29,7 +28,16 @@ foreach setting 0 8 15
   let replica_minus_out_p_mv = 1000*(v(xch.xota.repp)-v(outn))
   let replica_minus_out_n_mv = 1000*(v(xch.xota.repn)-v(outp))
   let output_cm_v = (v(outp)+v(outn))/2
-  print cmfb_gate_v leg_p_ua leg_n_ua replica_p_ua cmfb_sink_ua correction_p_na correction_n_na replica_minus_out_p_mv replica_minus_out_n_mv output_cm_v
+  echo "cmfb_gate_v_code$setting = $&cmfb_gate_v"
+  echo "leg_p_ua_code$setting = $&leg_p_ua"
+  echo "leg_n_ua_code$setting = $&leg_n_ua"
+  echo "replica_p_ua_code$setting = $&replica_p_ua"
+  echo "cmfb_sink_ua_code$setting = $&cmfb_sink_ua"
+  echo "correction_p_na_code$setting = $&correction_p_na"
+  echo "correction_n_na_code$setting = $&correction_n_na"
+  echo "replica_minus_out_p_mv_code$setting = $&replica_minus_out_p_mv"
+  echo "replica_minus_out_n_mv_code$setting = $&replica_minus_out_n_mv"
+  echo "output_cm_v_code$setting = $&output_cm_v"
 end
 .endc
 .end

@@ -94,10 +94,9 @@ proc checked_op {name} {
 
 proc plausible {text} {
     global watched
-    set values [dve::parse $text]
     foreach node $watched {
-        set volts [dict get $values "v($node)"]
-        if {$volts < -0.3 || $volts > 2.0} {
+        if {![regexp -line "^v\\([string map {. \\.} $node]\\) = (\\S+)\$" $text -> volts] ||
+            ![string is double -strict $volts] || $volts < -0.3 || $volts > 2.0} {
             return 0
         }
     }

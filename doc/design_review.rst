@@ -16,12 +16,12 @@ The plan was reviewed before design work, and later by a second reading of the p
      - One trim step into a replica leg reached the output four times over, and the CMFB corrected output and replica together, so the error amplifier had to move the load beyond its range and the stage fell back to a mirror.
      - high
      - The CMFB drives sinks the replica does not copy, the replica currents come straight from the bias, and the trim cells move a conductance through cell pairs that inject no net current.
-     - ``make review`` prints operating points at codes 0, 8 and 15 (CMFB gate, leg currents, replica minus output). At tt, code 8, no mismatch: output common mode within 6 mV of vcm, replica drain 4 mV below the output (channel deck). Samples at tt and ss_cold: not run yet.
+     - ``make review`` records operating points at codes 0, 8 and 15 in doc/review. At tt without mismatch the CMFB gate moves from 0.717 V to 0.718 V, the leg current from 0.775 uA to 0.779 uA, the error amplifier correction from +2.4 nA to -1.7 nA, and the replica drain sits 0.7 mV to 1.8 mV below the output; ss_cold is recorded beside it. The 30-sample runs have not been made (listed in signoff/pending).
    * - DR2
      - The replica devices' noise reaches the output N times over and was missing from the budget.
      - high
      - The replica and trim devices run at the lowest transconductance their job allows. The trim cells moved to the replica drains, where a unit carries about 1 nA.
-     - The noise bench lists the eight largest contributions. At tt: 4.65 uVrms, led by the folding sinks (2.1 uVrms each), the input pair (1.6) and the replica sinks (1.6) (``signoff sim ... noise --corner tt --samples 0``).
+     - The noise bench lists the eight largest contributions. In the final ``signoff run``: 4.36 uVrms at tt and 4.61 at ff_hot, led at tt by the folding sinks (2.4 uVrms each) and the input pair (1.1 each).
    * - DR3
      - A drawable CMFB sense of 50 to 100 Mohm loads the outputs to about 70 dB; 1 Gohm cannot be drawn.
      - high
@@ -41,7 +41,7 @@ The plan was reviewed before design work, and later by a second reading of the p
      - The input common mode takes tens of seconds to settle through the pseudo-resistors.
      - high
      - The settle timer holds a switch across each feedback capacitor for about 1.3 ms after the reference starts.
-     - The function bench runs from 0 V and prints the input and output common modes at 2 ms. At tt: input 0.606 V, output 0.597 V, gain 40.07 dB.
+     - The function bench runs from 0 V and prints the input and output common modes at 2 ms. At tt in the final ``signoff run``: input 0.611 V, output 0.602 V, gain 39.95 dB; the function rows pass at every corner.
    * - DR7
      - The trim search read device operating points by name, which fails on an extracted netlist.
      - high
@@ -51,22 +51,22 @@ The plan was reviewed before design work, and later by a second reading of the p
      - ngspice's default gmin puts a noiseless 2 Tohm shunt across the pseudo-resistor and sets the high-pass corner.
      - high
      - ``gmin=1e-15`` in the sign-off configuration, and wells inside the pseudo-resistor.
-     - ``make review`` runs the channel deck at both gmin values at each corner: not run yet. The pseudo-resistor's own bench gave 0.58 Hz (1e-15) against 1.73 Hz (1e-12) at ff_hot, and 0.57 Hz against 0.0047 Hz at tt.
+     - ``make review`` runs the channel at both gmin values and records it in doc/review: at tt the high-pass corner is 0.0080 Hz at 1e-15 and 1.08 Hz at 1e-12, at ss_cold 0.0014 Hz against 0.80 Hz. ff_hot has not been run with the review target; the pseudo-resistor's own bench gave 0.58 Hz against 1.73 Hz there.
    * - DR9
      - A floor on supply current passed a stuck reference and a latched channel.
      - medium
      - The start-up bench compares the reference resistor's current with the diode branch it must equal, after a fast and a slow ramp, and the output common mode with vcm.
-     - The startup bench and the planted fault ``startup_injector_on`` (``signoff run``, check faults). At tt: 1.9 % and 2.6 mV; with the injector held on, 79.6 % (hand run).
+     - The startup bench and the planted fault ``startup_injector_on`` (``signoff run``, check faults, which passes). In the final run the worst corner gives 2.8 % and 31 mV (ff_hot); with the injector held on, tt gives 79.6 % (hand run).
    * - R1
      - A sample whose operating-point formula misreads the conductance can report a ratio of 0.7 while the true ratio is 1.2; the gain rows pass on the magnitude of an inverted gain.
      - high
      - The ota bench simulates the signed dc gain at every condition it measures and converts it into the ratio it implies.
-     - Project rows ``ota_gain_sign``, ``ota_gain_sign_held`` and ``ota_ratio_agreement`` (tolerance 0.5). This row caught a real fault: the first formula missed the trim conductance and gave 0.49 where the gain implied 3.0.
+     - Project rows ``ota_gain_sign``, ``ota_gain_sign_held`` and ``ota_ratio_agreement`` (tolerance 0.5 in the ratio). The comparison caught a real fault: the first formula missed the trim conductance and gave 0.49 where the gain implied 3.0. In the final run the sign is positive at all 450 points; the agreement misses at 27 of 360 held points at 70 C in the ff process (worst 1.50) and is listed in signoff/pending.
    * - R2
      - The n-well to substrate leakage at the pseudo-resistor midpoint was missing from the simulation, and at 70 C it raises the high-pass corner above 1 Hz.
      - high
      - The kit's n-well diode, with the drawn well area, sits at each midpoint, and the pseudo-resistor was resized with it present.
-     - The highpass row at ff_hot in ``signoff run``. The pseudo-resistor's own bench: 0.58 Hz at ff_hot with the diodes.
+     - The highpass row in ``signoff run``: 0.84 Hz at ff_hot with the diodes, against the limit of 1 Hz.
    * - C1
      - Change to the plan: trim cells on the replica folding node needed tens of nA a unit, and their noise reaches the output N times over.
      - high
