@@ -36,7 +36,7 @@ The plan was reviewed before design work, and later by a second reading of the p
      - The PMOS pairs run out of headroom at ss_cold, and the error amplifiers stop above an output of about 0.65 V.
      - high
      - Wells of the input and error-amplifier pairs on their sources, weak inversion, a 100 mVpp tone.
-     - ``make review CORNER=ss_cold`` sweeps each output and the input common mode at ss_cold, printing tail voltages and the error amplifier gain: not run yet. The cmrr bench at ss_cold runs in ``signoff run``.
+     - The sweep of each output and of the input common mode at ss_cold is not built yet (listed in signoff/pending). The function bench at ss_cold carries the 100 mVpp tone and passes (39.9 dB), and the cmrr row runs its 30 samples at tt only (worst 90.9 dB).
    * - DR6
      - The input common mode takes tens of seconds to settle through the pseudo-resistors.
      - high
