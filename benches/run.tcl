@@ -127,7 +127,11 @@ proc simulate {header body control name} {
     global folder nodeset
     set control [linsert $control 1 {*}[checked_op $name]]
     set source {.option gminsteps=0}
-    foreach extra [list {} $nodeset [list $source] [concat $nodeset [list $source]]] {
+    set attempts [list {} [list $source]]
+    if {[llength $nodeset]} {
+        set attempts [list {} $nodeset [list $source] [concat $nodeset [list $source]]]
+    }
+    foreach extra $attempts {
         if {[catch {spice::run $folder [deck $header $body $control $extra] -name $name} text] == 0 && [plausible $text]} {
             remember $name
             return $text
