@@ -17,7 +17,6 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
 }
 set folder $env(SIGNOFF_DIR)
 file mkdir $folder
-set upper [list [file join $root circuits ota.spice] [file join $root circuits channel.spice]]
 set top "xch vdd 0 inp inn outp outn trim3 trim2 trim1 trim0 ulura_channel"
 
 proc slurp {path} {
@@ -26,6 +25,17 @@ proc slurp {path} {
     close $channel
     return $text
 }
+
+# a configuration that lists one block alone gets the schematics of the others here
+set leaves {ota_core error_amp cmfb trim_dac bias settle pseudo_res}
+set upper {}
+set listed [string tolower [slurp $env(SIGNOFF_NETLIST)]]
+foreach leaf $leaves {
+    if {![regexp "\\.subckt\\s+ulura_$leaf\\s" $listed]} {
+        lappend upper [file join $root circuits $leaf.spice]
+    }
+}
+lappend upper [file join $root circuits ota.spice] [file join $root circuits channel.spice]
 
 # deck parts
 proc split_deck {path} {
