@@ -6,7 +6,7 @@ BENCH ?= channel
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: main test tcl-test signoff hand review clean
+.PHONY: main test tcl-test signoff layout layout_png hand review clean
 
 # the channel at the typical corner, with the trim search, printing its figures
 main:
@@ -18,11 +18,27 @@ test: tcl-test signoff
 tcl-test:
 	tclsh tests/tcl/all.tcl
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# the drawn ota core, from the kit's device generators
+layout: build/gds/ulura_ota_core.gds
+
+build/gds/ulura_ota_core.gds: layout/ota_core.tcl
+	rm -f $@
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota_core.tcl </dev/null
+	test -s $@
+
+# picture of the drawn core for the documents
+layout_png: doc/ota_core_layout.png
+
+doc/ota_core_layout.png: build/gds/ulura_ota_core.gds scripts/layout_png.py
+	klayout -b -r scripts/layout_png.py -rd gds=$< \
+	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=$@
 
 # one plain deck by hand at the default code 8, outside the sign-off tool
 build/hand/models.spice:

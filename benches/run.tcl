@@ -7,6 +7,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl dve.tcl]
 source [file join $root tcl trim.tcl]
 source [file join $root tcl spice.tcl]
+source [file join $root tcl loop.tcl]
 
 set bench [lindex $argv 0]
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
@@ -36,6 +37,58 @@ foreach leaf $leaves {
     }
 }
 lappend upper [file join $root circuits ota.spice] [file join $root circuits channel.spice]
+
+# loop breaks, each where one block drives one input: the network into each amplifier
+# input, each error amplifier into its load gates, the cmfb amplifier into its sinks.
+# a series source (load side first) and a shunt source into the driving side go in at
+# each, in a copy of the level that holds it
+set breaks [dict create loop {
+    inp ulura_channel xota inp
+    inn ulura_channel xota inn
+    vgp ulura_ota xcore vgp
+    vgn ulura_ota xcore vgn
+    cmfb ulura_ota xcore vcmfb
+}]
+
+proc break_loops {text ports table} {
+    set lines {}
+    set subckt {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set first [lindex $words 0]
+        if {$first eq ".subckt"} {
+            set subckt [lindex $words 1]
+        } elseif {$first eq ".ends"} {
+            foreach {name parent instance pin} $table {
+                if {$parent eq $subckt} {
+                    set net [dict get $ports $subckt/$instance/$pin]
+                    lappend lines "vbreak_$name ${net}_break $net dc 0 ac 0" "ibreak_$name 0 $net dc 0 ac 0"
+                }
+            }
+            set subckt {}
+        } else {
+            foreach {name parent instance pin} $table {
+                if {$parent eq $subckt && $first eq $instance} {
+                    set cell [lindex [lsearch -all -inline -not -glob $words *=*] end]
+                    set position [lsearch -exact [dict get $::database subckts $cell ports] $pin]
+                    if {$position < 0} {
+                        error "run.tcl: $cell has no pin $pin to break"
+                    }
+                    dict set ports $subckt/$instance/$pin [lindex $words $position+1]
+                    lset words $position+1 [lindex $words $position+1]_break
+                    set line [join $words]
+                }
+            }
+        }
+        lappend lines $line
+    }
+    foreach {name parent instance pin} $table {
+        if {[regexp "\\.subckt\\s+$parent\\s" [string tolower $text]] && ![dict exists $ports $parent/$instance/$pin]} {
+            error "run.tcl: no instance $instance in $parent to break at $pin"
+        }
+    }
+    return [join $lines \n]
+}
 
 # deck parts
 proc split_deck {path} {
@@ -161,6 +214,15 @@ file copy -force $env(SIGNOFF_HEADER) $header
 # roles of the two halves, found from the schematic or extracted nets. the trim cells of the
 # two halves meet on their tail nodes, which are virtual grounds for the differential gain
 set database [netlist::read [concat [list $env(SIGNOFF_NETLIST)] $upper]]
+if {[dict exists $breaks $bench]} {
+    set upper [lmap path $upper {
+        set copy [file join $folder broken_[file tail $path]]
+        set channel [open $copy w]
+        puts $channel [break_loops [slurp $path] {} [dict get $breaks $bench]]
+        close $channel
+        set copy
+    }]
+}
 set flat [netlist::flatten $database $top]
 set elements [dict get $flat elements]
 proc net {path name} {
@@ -250,6 +312,25 @@ if {$bench eq "ota"} {
 } else {
     dict for {name value} $values {
         puts "$name = $value"
+    }
+}
+if {$bench eq "loop"} {
+    set margins {}
+    foreach stem {differential dve_p dve_n cmfb} {
+        set voltage [loop::read_table [file join $folder loop_${stem}_voltage.dat] {v i}]
+        set current [loop::read_table [file join $folder loop_${stem}_current.dat] {v i}]
+        set gains [lmap v1 [dict get $voltage v] i1 [dict get $voltage i] v2 [dict get $current v] i2 [dict get $current i] {
+            loop::tian $v1 $i1 $v2 $i2
+        }]
+        dict set margins $stem [loop::margin [dict get $voltage frequency] $gains]
+    }
+    set worst [lindex [lsort -real -index 1 [list \
+        [list p [dict get $margins dve_p pm_deg]] [list n [dict get $margins dve_n pm_deg]]]] 0 0]
+    dict set margins dve [dict get $margins dve_$worst]
+    foreach {stem prefix} {differential {} dve_p dve_p_ dve_n dve_n_ dve dve_ cmfb cmfb_} {
+        foreach key {pm_deg f_cross_hz sign dc_gain_db} {
+            puts "$prefix$key = [dict get $margins $stem $key]"
+        }
     }
 }
 if {$bench eq "noise"} {

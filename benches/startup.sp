@@ -2,8 +2,8 @@ Ulura channel start-up after a fast and a slow supply ramp
 .include hand.spice
 .param code=8
 .include trim.spice
-* a 1 us ramp, 4 ms on, 2 ms off, then a 1 ms ramp
-vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd} 4m {vdd} 4.01m 0 6m 0 7m {vdd})
+* a 1 us ramp, 4 ms on, 1 ms off, then a 1 ms ramp
+vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd} 4m {vdd} 4.01m 0 5m 0 6m {vdd})
 
 * electrodes and load
 rsp 0 inp 20k
@@ -13,26 +13,48 @@ xch vdd 0 inp inn outp outn trim3 trim2 trim1 trim0 ulura_channel
 clp outp 0 1p
 cln outn 0 1p
 
-* in the intended state the resistor branch carries the same current as the diode branch,
-* a start-up injector that stays on shows up as the difference
+* in the intended state the resistor branch carries the same current as the diode branch, so a
+* start-up injector that stays on shows up as their difference. the outputs are read as their
+* extremes over a window after each ramp, with steps short enough to keep an oscillation
 .option method=gear
 .control
-save outp outn xch.vcm @b.xch.xbias.xrref.brbody[i] @m.xch.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
-tran 5u 11m uic
-let iref = abs(@b.xch.xbias.xrref.brbody[i])
+save outp outn xch.vcm xch.xota.repp xch.xota.repn @r.xch.xbias.xrref.rbody[i] @m.xch.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+tran 0.2u 9m 0 0.2u uic
+let iref = abs(@r.xch.xbias.xrref.rbody[i])
 let imirror = abs(@m.xch.xbias.xmn1.msky130_fd_pr__nfet_01v8[id])
 let vocm = (v(outp)+v(outn))/2-v(xch.vcm)
+let vod = v(outp)-v(outn)
+let repp = v(xch.xota.repp)-v(outn)
+let repn = v(xch.xota.repn)-v(outp)
 meas tran iref_fast find iref at=3.9m
 meas tran imirror_fast find imirror at=3.9m
-meas tran vocm_fast find vocm at=3.9m
-meas tran iref_slow find iref at=10.9m
-meas tran imirror_slow find imirror at=10.9m
-meas tran vocm_slow find vocm at=10.9m
+meas tran cm_high_fast max vocm from=3.4m to=3.9m
+meas tran cm_low_fast min vocm from=3.4m to=3.9m
+meas tran dm_high_fast max vod from=3.4m to=3.9m
+meas tran dm_low_fast min vod from=3.4m to=3.9m
+meas tran repp_high_fast max repp from=3.4m to=3.9m
+meas tran repp_low_fast min repp from=3.4m to=3.9m
+meas tran repn_high_fast max repn from=3.4m to=3.9m
+meas tran repn_low_fast min repn from=3.4m to=3.9m
 let iref_error_pct = 100*abs(iref_fast/imirror_fast-1)
-let vocm_error_mv = 1000*abs(vocm_fast)
-print iref_error_pct vocm_error_mv
+let vocm_error_mv = 1000*max(abs(cm_high_fast),abs(cm_low_fast))
+let vod_mv = 1000*max(abs(dm_high_fast),abs(dm_low_fast))
+let replica_error_mv = 1000*max(max(abs(repp_high_fast),abs(repp_low_fast)),max(abs(repn_high_fast),abs(repn_low_fast)))
+print iref_error_pct vocm_error_mv vod_mv replica_error_mv
+meas tran iref_slow find iref at=9m
+meas tran imirror_slow find imirror at=9m
+meas tran cm_high_slow max vocm from=8.5m to=9m
+meas tran cm_low_slow min vocm from=8.5m to=9m
+meas tran dm_high_slow max vod from=8.5m to=9m
+meas tran dm_low_slow min vod from=8.5m to=9m
+meas tran repp_high_slow max repp from=8.5m to=9m
+meas tran repp_low_slow min repp from=8.5m to=9m
+meas tran repn_high_slow max repn from=8.5m to=9m
+meas tran repn_low_slow min repn from=8.5m to=9m
 let iref_error_pct = 100*abs(iref_slow/imirror_slow-1)
-let vocm_error_mv = 1000*abs(vocm_slow)
-print iref_error_pct vocm_error_mv
+let vocm_error_mv = 1000*max(abs(cm_high_slow),abs(cm_low_slow))
+let vod_mv = 1000*max(abs(dm_high_slow),abs(dm_low_slow))
+let replica_error_mv = 1000*max(max(abs(repp_high_slow),abs(repp_low_slow)),max(abs(repn_high_slow),abs(repn_low_slow)))
+print iref_error_pct vocm_error_mv vod_mv replica_error_mv
 .endc
 .end

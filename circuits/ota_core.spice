@@ -33,15 +33,12 @@ xm6pb m6p vbn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=20 nf=2 ad=0.37 as=0.37 p
 xm6n foldrn vbn m6n vss sky130_fd_pr__nfet_01v8 w=1.26 l=20 nf=2 ad=0.37 as=0.37 pd=3.7 ps=3.7 $ matched to xm6p
 xm6nb m6n vbn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=20 nf=2 ad=0.37 as=0.37 pd=3.7 ps=3.7 $ lower half of xm6n
 
-* replica node capacitors
-xcrp repp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ makes the replica node the dominant pole of the dve loop
+* replica node and output capacitors
+* the positive path of each dve loop runs through the output and the negative one through the
+* replica drain, so the output must carry well over n times the replica capacitance or the
+* positive path wins above a few hundred khz. the output is the slow node, as in a dve stage
+xcrp repp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ keeps the dve loop crossover under the error amplifier output pole
 xcrn repn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matched to xcrp
-
-* wire loads
-cwfp foldp vss 20f
-cwfn foldn vss 20f
-cwop outp vss 15f
-cwon outn vss 15f
-cwrp repp vss 10f
-cwrn repn vss 10f
+xcop outp vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ about 4 pf, so the output holds some four times n times the replica capacitance, and the cmfb crossover sits under its sink gate pole
+xcon outn vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ matched to xcop
 .ends

@@ -56,7 +56,7 @@ proc dve::Context {elements values roles} {
             error "dve: role table has no '$key'"
         }
     }
-    set merged [netlist::merge $elements]
+    set merged [lmap element [netlist::merge $elements] {Orient $element $values}]
     set ground [lsort -unique [concat 0 [dict get $roles acground]]]
     set touching {}
     set index 0
@@ -73,6 +73,39 @@ proc dve::Context {elements values roles} {
     return [dict create elements $merged values $values ground $ground touching $touching]
 }
 
+# Magic lists a finger's diffusions in drawing order, so half the fingers of a shared
+# diffusion come out with drain and source exchanged. each device is turned to its
+# operating point where both voltages are known: an nmos source is its lower terminal,
+# a pmos source its higher one
+proc dve::Volts {values net} {
+    if {$net eq "0"} {
+        return 0.0
+    }
+    if {[dict exists $values v($net)]} {
+        return [dict get $values v($net)]
+    }
+    return ""
+}
+
+proc dve::Orient {element values} {
+    if {[dict get $element kind] ni {nmos pmos}} {
+        return $element
+    }
+    set nets [dict get $element nets]
+    set drain [Volts $values [dict get $nets d]]
+    set source [Volts $values [dict get $nets s]]
+    if {$drain eq "" || $source eq ""} {
+        return $element
+    }
+    if {[dict get $element kind] eq "nmos" ? $drain < $source : $drain > $source} {
+        set d [dict get $nets s]
+        dict set nets s [dict get $nets d]
+        dict set nets d $d
+        dict set element nets $nets
+    }
+    return $element
+}
+
 proc dve::Find {ctx half label rule args} {
     set found {}
     set index 0
@@ -80,8 +113,9 @@ proc dve::Find {ctx half label rule args} {
         if {[dict get $element kind] in {nmos pmos}} {
             set nets [dict get $element nets]
             set match 1
+            set channel [list [dict get $nets d] [dict get $nets s]]
             foreach {terminal net} $args {
-                if {[dict get $nets $terminal] ne $net} {
+                if {$terminal in {d s} ? $net ni $channel : [dict get $nets $terminal] ne $net} {
                     set match 0
                 }
             }
@@ -151,9 +185,12 @@ proc dve::Devices {ctx roles half} {
         set index 0
         foreach element [dict get $ctx elements] {
             set nets [dict get $element nets]
-            if {[dict get $element kind] eq "nmos" && [dict get $nets d] eq $out
-                    && [dict get $nets s] ni [dict get $ctx ground]} {
-                lappend cascodes [dict get $nets s]
+            if {[dict get $element kind] ne "nmos" || $out ni [list [dict get $nets d] [dict get $nets s]]} {
+                continue
+            }
+            set other [expr {[dict get $nets d] eq $out ? [dict get $nets s] : [dict get $nets d]}]
+            if {$other ni [dict get $ctx ground]} {
+                lappend cascodes $other
             }
         }
         if {[llength [lsort -unique $cascodes]] != 1} {
@@ -367,6 +404,7 @@ proc dve::Needed {elements roles} {
 
 proc dve::print_lines {elements roles} {
     set lines {}
+    set nets {}
     foreach element [Needed $elements $roles] {
         foreach member [dict get $element members] {
             if {[dict get $member kind] eq "res"} {
@@ -375,6 +413,12 @@ proc dve::print_lines {elements roles} {
             foreach parameter {gm gds gmbs id} {
                 lappend lines "print @[dict get $member device]\[$parameter\]"
             }
+            lappend nets [dict get $member nets d] [dict get $member nets s]
+        }
+    }
+    foreach net [lsort -unique $nets] {
+        if {$net ne "0"} {
+            lappend lines "print v($net)"
         }
     }
     return $lines

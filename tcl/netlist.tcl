@@ -301,7 +301,9 @@ proc netlist::merge {elements} {
                 if {[dict get $nets d] eq [dict get $nets s]} {
                     continue
                 }
-                set key [list [dict get $element model] {*}[dict values $nets]]
+                # an extracted finger may list its drain and source either way round
+                set key [list [dict get $element model] [dict get $nets g] [dict get $nets b] \
+                    {*}[lsort [list [dict get $nets d] [dict get $nets s]]]]
             }
             res {
                 if {[dict get $nets r0] eq [dict get $nets r1]} {

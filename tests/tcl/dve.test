@@ -134,6 +134,37 @@ test dve-3.4 {each resistor is measured in place from its head current} -body {
     lrange [dve::resistor_lines [otaElements dve_core.spice] $roles] 0 1
 } -result {{let dveprobe_xota_xcmfb_xr1 = real(((v(outp)-v(xota.xcmfb.xr1.t1))/@r.xota.xcmfb.xr1.rend1[resistance])/(v(outp)-v(xota.cm)))} {print dveprobe_xota_xcmfb_xr1}}
 
+# fingers drawn either way round, as Magic writes them
+
+set drawnVolts {vdd 1.5 outp 0.6 outn 0.6 xota.repp 0.6 xota.repn 0.6 xota.xcore.tail 0.9
+    xota.xcore.foldp 0.36 xota.xcore.foldn 0.36 xota.foldrp 0.36 xota.foldrn 0.36}
+
+proc withVolts {values volts} {
+    dict for {net value} $volts {
+        dict set values v($net) $value
+    }
+    return $values
+}
+
+test dve-3.5 {exchanged drains and sources are turned by their voltages} -body {
+    set values [withVolts [dve::read_op [file join $cases dve_ota_flat.op]] $drawnVolts]
+    set result [dve::measure [otaElements dve_core_reversed.spice] $values $roles]
+    list [near [dict get $result p c] $cP] [near [dict get $result n c] $cN] \
+        [near [dict get $result p g_o] $outP] [near [dict get $result n g_r] $repN] \
+        [near [dict get $result gain] $gain]
+} -result {1 1 1 1 1}
+
+test dve-3.6 {without the voltages the exchanged fingers give other figures} -body {
+    set result [measureCase dve_core_reversed.spice dve_ota_flat.op]
+    list [near [dict get $result p g_o] $outP 1e-3] [near [dict get $result n c] $cN 1e-3]
+} -result {0 0}
+
+test dve-3.7 {print lines read the voltage of every channel net} -body {
+    set lines [dve::print_lines [otaElements dve_core_reversed.spice] $roles]
+    list [expr {"print v(xota.xcore.tail)" in $lines}] [expr {"print v(xota.foldrn)" in $lines}] \
+        [expr {"print v(0)" in $lines}]
+} -result {1 1 0}
+
 # missing or garbled input
 
 test dve-4.1 {missing device} -body {

@@ -5,6 +5,7 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root tcl dve.tcl]
 source [file join $root tcl trim.tcl]
 source [file join $root tcl spice.tcl]
+source [file join $root tcl loop.tcl]
 
 set cases [file join $root tests cases]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] ulura_tcl_[pid]]
