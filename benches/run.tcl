@@ -8,6 +8,7 @@ source [file join $root tcl dve.tcl]
 source [file join $root tcl trim.tcl]
 source [file join $root tcl spice.tcl]
 source [file join $root tcl loop.tcl]
+source [file join $root tcl swing.tcl]
 
 set bench [lindex $argv 0]
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
@@ -311,6 +312,11 @@ if {$bench eq "ota"} {
     puts "dve_x = [dict get $held x]"
 } else {
     dict for {name value} $values {
+        puts "$name = $value"
+    }
+}
+if {$bench eq "swing"} {
+    dict for {name value} [swing::figures [swing::parse $text]] {
         puts "$name = $value"
     }
 }

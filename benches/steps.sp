@@ -1,45 +1,52 @@
-Ulura channel from power-up: quiet outputs, then a common-mode and a differential step at the electrodes
+Ulura channel from power-up: quiet outputs, then common-mode, supply and differential steps
 .include hand.spice
 .param code=8
 .include trim.spice
-vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+* 50 mv supply step at 2.7 ms
+vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd} 2.7m {vdd} 2.702m {vdd+0.05})
 
-* electrodes: 50 mv common-mode step at 2.6 ms, 0.5 mv differential step at 3.0 ms, 2 us edges
-vcm cm 0 dc 0 pwl(0 0 2.6m 0 2.602m 50m)
-vsp sp cm dc 0 pwl(0 0 3m 0 3.002m 0.25m)
-vsn sn cm dc 0 pwl(0 0 3m 0 3.002m -0.25m)
+* electrodes 10 % apart, so the common-mode steps reach the differential mode too: 50 mv
+* common-mode step at 2.5 ms, 0.5 mv differential step at 2.9 ms, 2 us edges
+vcm cm 0 dc 0 pwl(0 0 2.5m 0 2.502m 50m)
+vsp sp cm dc 0 pwl(0 0 2.9m 0 2.902m 0.25m)
+vsn sn cm dc 0 pwl(0 0 2.9m 0 2.902m -0.25m)
 rsp sp inp 20k
-rsn sn inn 20k
+rsn sn inn 22k
 xch vdd 0 inp inn outp outn trim3 trim2 trim1 trim0 ulura_channel
 .nodeset v(outp)={0.4*vdd} v(outn)={0.4*vdd} v(xch.xota.xcmfb.sense)={0.4*vdd} v(xch.xota.repp)={0.4*vdd} v(xch.xota.repn)={0.4*vdd}
 clp outp 0 1p
 cln outn 0 1p
 
-* steps of at most 0.2 us, a twentieth of the fastest loop's period, so gear does not damp
-* an oscillation away; the settle switches open near 1.5 ms
+* steps of at most 0.2 us, near a twentieth of the fastest loop's period, so gear does not
+* damp an oscillation away (trapezoidal integration at 0.1 us gave the same figures). the
+* settle switches open near 1.5 ms, and each step is read from 100 us to 200 us after it,
+* when a loop with its margin has long settled
 .option method=gear
 .control
 save outp outn
 tran 0.2u 3.2m 0 0.2u uic
 let outcm = (v(outp)+v(outn))/2
 let outdm = v(outp)-v(outn)
-meas tran cm_quiet_max max outcm from=2.2m to=2.6m
-meas tran cm_quiet_min min outcm from=2.2m to=2.6m
-meas tran dm_quiet_max max outdm from=2.2m to=2.6m
-meas tran dm_quiet_min min outdm from=2.2m to=2.6m
-meas tran cm_ring_max max outcm from=2.62m to=2.72m
-meas tran cm_ring_min min outcm from=2.62m to=2.72m
-meas tran dm_before avg outdm from=2.9m to=3m
-meas tran dm_peak max outdm from=3m to=3.02m
-meas tran dm_ring_max max outdm from=3.02m to=3.12m
-meas tran dm_ring_min min outdm from=3.02m to=3.12m
-meas tran dm_final avg outdm from=3.15m to=3.2m
+meas tran cm_quiet_max max outcm from=2.1m to=2.5m
+meas tran cm_quiet_min min outcm from=2.1m to=2.5m
+meas tran dm_quiet_max max outdm from=2.1m to=2.5m
+meas tran dm_quiet_min min outdm from=2.1m to=2.5m
+meas tran cm_ring_max max outcm from=2.6m to=2.7m
+meas tran cm_ring_min min outcm from=2.6m to=2.7m
+meas tran supply_ring_max max outcm from=2.8m to=2.9m
+meas tran supply_ring_min min outcm from=2.8m to=2.9m
+meas tran dm_before avg outdm from=2.85m to=2.9m
+meas tran dm_peak max outdm from=2.9m to=3m
+meas tran dm_ring_max max outdm from=3m to=3.1m
+meas tran dm_ring_min min outdm from=3m to=3.1m
+meas tran dm_final avg outdm from=3.1m to=3.2m
 let cm_quiet_pp_mv = 1000*(cm_quiet_max-cm_quiet_min)
 let dm_quiet_pp_mv = 1000*(dm_quiet_max-dm_quiet_min)
 let cm_ring_pp_mv = 1000*(cm_ring_max-cm_ring_min)
+let supply_ring_pp_mv = 1000*(supply_ring_max-supply_ring_min)
 let dm_ring_pp_mv = 1000*(dm_ring_max-dm_ring_min)
 let dm_step_mv = 1000*(dm_final-dm_before)
 let dm_overshoot_pct = 100*(dm_peak-dm_final)/(dm_final-dm_before)
-print cm_quiet_pp_mv dm_quiet_pp_mv cm_ring_pp_mv dm_ring_pp_mv dm_step_mv dm_overshoot_pct
+print cm_quiet_pp_mv dm_quiet_pp_mv cm_ring_pp_mv supply_ring_pp_mv dm_ring_pp_mv dm_step_mv dm_overshoot_pct
 .endc
 .end

@@ -329,6 +329,107 @@ proc dve::Divide {numerator denominator what} {
     return [expr {double($numerator) / $denominator}]
 }
 
+# the error amplifier's gain from each input to its output, from a nodal solution of its own
+# nets. its tail is not an ac ground here, because the replica drain follows the output and
+# the pair sees mostly common mode; with the tail grounded the two gains came out swapped by
+# 2 % at 70 c and low supply, which moved the ratio by one
+proc dve::EaGains {ctx ea out rep vg} {
+    set inside {}
+    set outside [dict create 0 1]
+    set index 0
+    foreach element [dict get $ctx elements] {
+        if {[Inside $ea $element]} {
+            if {[dict get $element kind] ni {nmos pmos}} {
+                error "dve: [dict get $element path] in $ea is not a MOS"
+            }
+            lappend inside $index
+        } else {
+            foreach net [dict values [dict get $element nets]] {
+                dict set outside $net 1
+            }
+        }
+        incr index
+    }
+    set unknown [list $vg]
+    foreach item $inside {
+        set nets [dict get [lindex [dict get $ctx elements] $item] nets]
+        foreach net [list [dict get $nets d] [dict get $nets s]] {
+            if {![dict exists $outside $net] && $net ni $unknown && $net ni [list $out $rep]} {
+                lappend unknown $net
+            }
+        }
+    }
+
+    set gains {}
+    foreach driven [list $out $rep] {
+        set size [llength $unknown]
+        set matrix [lrepeat $size [lrepeat [expr {$size + 1}] 0.0]]
+        foreach item $inside {
+            set nets [dict get [lindex [dict get $ctx elements] $item] nets]
+            set terms [list g [Op $ctx $item gm] d [Op $ctx $item gds] b [Op $ctx $item gmbs]]
+            set rows {}
+            foreach {terminal sign} {d 1 s -1} {
+                set row [lsearch -exact $unknown [dict get $nets $terminal]]
+                if {$row >= 0} {
+                    lappend rows $row $sign
+                }
+            }
+            foreach {terminal value} $terms {
+                foreach {node weight} [list [dict get $nets $terminal] $value [dict get $nets s] [expr {-$value}]] {
+                    set column [lsearch -exact $unknown $node]
+                    foreach {row sign} $rows {
+                        if {$column >= 0} {
+                            lset matrix $row $column [expr {[lindex $matrix $row $column] + $sign * $weight}]
+                        } elseif {$node eq $driven} {
+                            lset matrix $row end [expr {[lindex $matrix $row end] - $sign * $weight}]
+                        }
+                    }
+                }
+            }
+        }
+        lappend gains [lindex [Solve $matrix "the error amplifier $ea"] 0]
+    }
+    lassign $gains from_out from_rep
+    if {$from_out * $from_rep >= 0} {
+        error "dve: the error amplifier $ea does not take the difference of $out and $rep"
+    }
+    return [list [expr {abs($from_out)}] [expr {abs($from_rep)}]]
+}
+
+# gaussian elimination with partial pivoting on an augmented matrix
+proc dve::Solve {matrix what} {
+    set size [llength $matrix]
+    for {set k 0} {$k < $size} {incr k} {
+        set pivot $k
+        for {set row [expr {$k + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $k]) > abs([lindex $matrix $pivot $k])} {
+                set pivot $row
+            }
+        }
+        if {[lindex $matrix $pivot $k] == 0} {
+            error "dve: $what has a node with no conductance"
+        }
+        set swap [lindex $matrix $k]
+        lset matrix $k [lindex $matrix $pivot]
+        lset matrix $pivot $swap
+        for {set row [expr {$k + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $k] / [lindex $matrix $k $k]}]
+            for {set column $k} {$column <= $size} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] - $factor * [lindex $matrix $k $column]}]
+            }
+        }
+    }
+    set solution [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $matrix $row end]
+        for {set column [expr {$row + 1}]} {$column < $size} {incr column} {
+            set sum [expr {$sum - [lindex $matrix $row $column] * [lindex $solution $column]}]
+        }
+        lset solution $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $solution
+}
+
 proc dve::Half {ctx roles half} {
     set devices [Devices $ctx $roles $half]
     set role [dict get $roles $half]
@@ -342,16 +443,19 @@ proc dve::Half {ctx roles half} {
     set gm9 [Op $ctx $m9 gm]
     set n_eff [Divide [Op $ctx $m7 gm] $gm9 "gm of M9 in half $half"]
     set gm_pair [expr {([Op $ctx $pair_out gm] + [Op $ctx $pair_rep gm]) / 2.0}]
-    set a_ea [Divide $gm_pair $g_vg "conductance at [dict get $role vg]"]
-    set x [expr {$a_ea * [Divide $gm9 $g_r "conductance at [dict get $role rep]"]}]
-    set k [expr {$n_eff * [Divide $g_r $g_o "conductance at [dict get $role out]"]}]
-    set c [expr {($k - 1) * $x}]
+    lassign [EaGains $ctx [dict get $role ea] [dict get $role out] [dict get $role rep] [dict get $role vg]] a_out a_rep
+    set a_ea [expr {($a_out + $a_rep) / 2.0}]
+    set x [expr {$a_rep * [Divide $gm9 $g_r "conductance at [dict get $role rep]"]}]
+    set x_out [expr {$a_out * [Divide [Op $ctx $m7 gm] $g_o "conductance at [dict get $role out]"]}]
+    set k [expr {$n_eff * $g_r / $g_o}]
+    set c [expr {$x_out - $x}]
     set g_out [expr {$g_o * (1 - $c) / (1 + $x)}]
     set gmt3 [expr {[Op $ctx $m3 gm] + [Op $ctx $m3 gmbs] + [Op $ctx $m3 gds]}]
     set gm_in_eff [expr {[Op $ctx $input gm] * $gmt3 / ($gmt3 + $g_fold)}]
 
     return [dict create g_o $g_o g_r $g_r g_vg $g_vg g_fold $g_fold n_eff $n_eff \
-        gm_pair $gm_pair a_ea $a_ea x $x k $k c $c g_out $g_out gm_in_eff $gm_in_eff]
+        gm_pair $gm_pair a_ea $a_ea a_out $a_out a_rep $a_rep x $x x_out $x_out k $k c $c \
+        g_out $g_out gm_in_eff $gm_in_eff]
 }
 
 proc dve::measure {elements values roles} {
@@ -394,6 +498,13 @@ proc dve::Needed {elements roles} {
             lappend needed {*}[Reach $ctx $node]
         }
         lappend needed {*}[Reach $ctx [dict get $devices fold] [list [dict get $devices m3]]]
+        set index 0
+        foreach element [dict get $ctx elements] {
+            if {[Inside [dict get $role ea] $element]} {
+                lappend needed $index
+            }
+            incr index
+        }
     }
     set list {}
     foreach index [lsort -integer -unique $needed] {

@@ -138,8 +138,13 @@ proc loop::margin {frequencies gains} {
     if {![llength $crossings]} {
         error "loop: the loop gain never crosses unity ([format %.3g [lindex $magnitudes 0]] to [format %.3g [lindex $magnitudes end]])"
     }
-    set worst [lindex [lsort -real -index 1 $crossings] 0]
+    # a negative loop gain above unity at the lowest frequency is positive feedback and
+    # latches, so it counts as a crossing with no margin at all
     set first [lindex $gains 0]
+    if {[lindex $first 0] < 0 && [lindex $magnitudes 0] > 1} {
+        lappend crossings [list [lindex $frequencies 0] 0.0]
+    }
+    set worst [lindex [lsort -real -index 1 $crossings] 0]
     return [dict create pm_deg [lindex $worst 1] f_cross_hz [lindex $worst 0] \
         crossings $crossings sign [expr {[lindex $first 0] > 0 ? 1 : -1}] \
         dc_gain_db [expr {20 * log10([lindex $magnitudes 0])}] phases $phases]

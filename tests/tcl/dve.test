@@ -19,9 +19,30 @@ set d1P [expr {6e-6 + 0.06e-6}]
 set tsP [expr {(5e-6 + 0.05e-6) * $d1P / (0.05e-6 + $d1P) + 0.1e-6}]
 set vgP [expr {0.05e-6 * $tsP / ((5.2e-6 + 0.05e-6) + $tsP) + 0.06e-6 + (4e-6 + 0.04e-6) + 0.05e-6}]
 
-set xP [expr {(5e-6 + 5.2e-6) / 2 / $vgP * 2e-6 / $repP}]
+# half p, error amplifier: nodes d1, ts and vg with the tail free, solved by cramer's rule.
+# xm1 (out) drains into the mirror diode xm3, xm2 (rep) into vg, xm4 mirrors d1 onto vg
+proc det3 {m} {
+    lassign $m r1 r2 r3
+    lassign $r1 a b c
+    lassign $r2 d e f
+    lassign $r3 g h i
+    expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}
+}
+proc eaGain {gm1 gds1 gm2 gds2 gm3 gds3 gm4 gds4 gds5 gm6 gds6 gds7 vout vrep} {
+    set m [list \
+        [list [expr {$gds1 + $gm3 + $gds3}] [expr {-($gm1 + $gds1)}] 0.0] \
+        [list [expr {-$gds1}] [expr {$gm1 + $gds1 + $gm2 + $gds2 + $gds5}] [expr {-$gds2}]] \
+        [list $gm4 [expr {-($gm2 + $gds2)}] [expr {$gds2 + $gds4 + $gm6 + $gds6 + $gds7}]]]
+    set rhs [list [expr {-$gm1 * $vout}] [expr {$gm1 * $vout + $gm2 * $vrep}] [expr {-$gm2 * $vrep}]]
+    set last [lmap row $m value $rhs {lreplace $row 2 2 $value}]
+    expr {[det3 $last] / [det3 $m]}
+}
+set aOutP [expr {abs([eaGain 5e-6 0.05e-6 5.2e-6 0.05e-6 6e-6 0.06e-6 6e-6 0.06e-6 0.1e-6 4e-6 0.04e-6 0.05e-6 1 0])}]
+set aRepP [expr {abs([eaGain 5e-6 0.05e-6 5.2e-6 0.05e-6 6e-6 0.06e-6 6e-6 0.06e-6 0.1e-6 4e-6 0.04e-6 0.05e-6 0 1])}]
+
+set xP [expr {$aRepP * 2e-6 / $repP}]
 set kP [expr {8e-6 / 2e-6 * $repP / $outP}]
-set cP [expr {($kP - 1) * $xP}]
+set cP [expr {$aOutP * 8e-6 / $outP - $xP}]
 set netP [expr {$outP * (1 - $cP) / (1 + $xP)}]
 set gmP [expr {60e-6 * $gmt3P / ($gmt3P + $foldP)}]
 
@@ -36,9 +57,11 @@ set repN [expr {3.2e-9 + 0.06e-6 * $foldrN / ((4.2e-6 + 0.06e-6 + 0.72e-6) + $fo
 set d1N [expr {6e-6 + 0.06e-6}]
 set tsN [expr {(4.8e-6 + 0.04e-6) * $d1N / (0.04e-6 + $d1N) + 0.12e-6}]
 set vgN [expr {0.05e-6 * $tsN / ((5e-6 + 0.05e-6) + $tsN) + 0.06e-6 + (4e-6 + 0.05e-6) + 0.04e-6}]
-set xN [expr {(4.8e-6 + 5e-6) / 2 / $vgN * 2e-6 / $repN}]
+set aOutN [expr {abs([eaGain 4.8e-6 0.04e-6 5e-6 0.05e-6 6e-6 0.06e-6 6e-6 0.06e-6 0.12e-6 4e-6 0.05e-6 0.04e-6 1 0])}]
+set aRepN [expr {abs([eaGain 4.8e-6 0.04e-6 5e-6 0.05e-6 6e-6 0.06e-6 6e-6 0.06e-6 0.12e-6 4e-6 0.05e-6 0.04e-6 0 1])}]
+set xN [expr {$aRepN * 2e-6 / $repN}]
 set kN [expr {8.4e-6 / 2e-6 * $repN / $outN}]
-set cN [expr {($kN - 1) * $xN}]
+set cN [expr {$aOutN * 8.4e-6 / $outN - $xN}]
 set netN [expr {$outN * (1 - $cN) / (1 + $xN)}]
 set gmN [expr {58e-6 * $gmt3N / ($gmt3N + $foldN)}]
 
@@ -58,7 +81,7 @@ proc measureCase {core op {table {}}} {
 
 test dve-1.1 {hand figures are the intended ones} -body {
     list [format %.3f $cP] [format %.3f $cN] [format %.0f $xP] [format %.1f $gain]
-} -result {0.724 0.229 97 115499.1}
+} -result {0.624 0.324 96 111573.2}
 
 test dve-1.2 {half p} -body {
     set result [measureCase dve_core.spice dve_ota.op]

@@ -61,12 +61,25 @@ test loop-1.4 {negative gain at dc is positive feedback and has no margin} -body
     list [dict get $result sign] [expr {[dict get $result pm_deg] <= 0}]
 } -result {-1 1}
 
+# an over-cancelled amplifier has a right-half-plane pole: -100 / (1 - s / 10 Hz) starts at
+# -180 degrees and rises to -91 at its crossing near 1 kHz, so a margin read at the crossing
+# alone would be 89 degrees while the loop latches
+test loop-1.8 {negative at dc, right-half-plane pole, fails} -body {
+    set gains [lmap f $frequencies {
+        loop::Div [list -100.0 0.0] [list 1.0 [expr {-$f / 10.0}]]
+    }]
+    set result [loop::margin $frequencies $gains]
+    set crossing [lindex [dict get $result crossings] 0]
+    list [dict get $result sign] [expr {[dict get $result pm_deg] <= 0}] [format %.0f [lindex $crossing 1]]
+} -result {-1 1 89}
+
 test loop-1.5 {a loop below unity everywhere is an error} -body {
     loop::margin $frequencies [rational $frequencies 0.5 {} {1e3}]
 } -returnCodes error -match glob -result {loop: the loop gain never crosses unity*}
 
-# magnitudes 2, 0.5, 2, 0.5: three crossings, the worst last (80, 55, 45) and then first (25, 40, 80)
+# three crossings each way, the worst last (margins 80, 55, 45) and then first (25, 80, 80)
 set points {1 10 100 1000}
+set five {1 10 100 1000 10000}
 proc polar {magnitude degrees} {
     set r [expr {$degrees * acos(-1) / 180}]
     list [expr {$magnitude * cos($r)}] [expr {$magnitude * sin($r)}]
@@ -74,8 +87,8 @@ proc polar {magnitude degrees} {
 test loop-1.6 {worst crossing, in both orders} -body {
     set forward [list [polar 2 -90] [polar 0.5 -110] [polar 2 -140] [polar 0.5 -130]]
     set first [loop::margin $points $forward]
-    set backward [list [polar 2 -140] [polar 0.5 -170] [polar 2 -110] [polar 0.5 -90]]
-    set second [loop::margin $points $backward]
+    set backward [list [polar 2 -80] [polar 0.5 -230] [polar 0.5 -100] [polar 2 -100] [polar 0.5 -100]]
+    set second [loop::margin $five $backward]
     list [format %.0f [dict get $first pm_deg]] [format %.0f [dict get $second pm_deg]] \
         [llength [dict get $first crossings]]
 } -result {45 25 3}
