@@ -6,7 +6,7 @@ BENCH ?= channel
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: main test tcl-test signoff layout layout_png hand review clean
+.PHONY: main test tcl-test signoff layout layout_png hand review review-crossings review-endcodes clean
 
 # the channel at the typical corner, with the trim search, printing its figures
 main:
@@ -53,6 +53,12 @@ hand: build/hand/models.spice
 # design review runs longer than CI, recorded in doc/review
 review:
 	tclsh scripts/review.tcl $(CORNER) $(SAMPLES)
+
+review-crossings:
+	tclsh scripts/review_held.tcl crossings
+
+review-endcodes:
+	tclsh scripts/review_held.tcl endcodes
 
 clean:
 	rm -rf build spec

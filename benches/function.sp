@@ -20,6 +20,8 @@ cln outn 0 1p
 * common-mode tone drop out of the difference. single-bin fourier terms over five 20 hz periods
 .option method=gear
 .control
+ac lin 1 20 20
+let ac_gain_db = db(v(outp)-v(outn))
 save sp sn outp outn xch.gp xch.gn xch.vcm
 tran 20u 270m uic
 linearize v(sp) v(sn) v(outp) v(outn) v(xch.gp) v(xch.gn)
@@ -47,8 +49,7 @@ meas tran out_sin integ os from=20m to=270m
 meas tran out_cos integ oc from=20m to=270m
 let gain_db = 20*log10(sqrt(out_sin^2+out_cos^2)/sqrt(in_sin^2+in_cos^2))
 print gain_db
-ac lin 1 20 20
-let ac_gain_db = db(v(outp)-v(outn))
+let ac_gain_db = ac1.ac_gain_db
 let gain_error_db = abs(ac_gain_db-gain_db)
 print ac_gain_db gain_error_db
 .endc

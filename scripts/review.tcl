@@ -20,9 +20,10 @@ proc run {args} {
 }
 
 # headers and leaf netlists for the corner, made by the sign-off tool itself
-lassign [run signoff sim signoff/ulura.toml channel --corner $corner --samples $samples] failed output
-set report [list "written by scripts/review.tcl $corner $samples" "" "== signoff sim channel --corner $corner --samples $samples (exit $failed)" $output]
-set base build/signoff/ulura.sim.channel/spec/channel
+# the operating points name devices, which only the schematic core keeps
+lassign [run signoff sim signoff/ulura.toml channel --corner $corner --samples $samples --schematic --out build/review/sim_$corner] failed output
+set report [list "written by scripts/review.tcl $corner $samples" "" "== signoff sim channel --corner $corner --samples $samples --schematic (exit $failed)" $output]
+set base build/review/sim_$corner/spec/channel
 set points [lsort -dictionary [glob -nocomplain -directory $base -type d "${corner}*"]]
 if {![llength $points]} {
     lappend report "no run folders under $base, so nothing else could run"
