@@ -7,7 +7,7 @@ xmn1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=6 nf=1 ad=1.16 as=1.16 pd=8.58 
 xmn2 p n1 nr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low vt, same size as xmn1
 xmp1 n1 p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=6 nf=5 ad=2.9 as=2.9 pd=23 ps=23 $ five units, long to hold the ratio across supply
 xmp2 p p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=6 nf=5 ad=2.9 as=2.9 pd=23 ps=23 $ five units, matches xmp1
-xrref nr vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=126 $ about 0.24 uA per branch
+xrref nr vss vss sky130_fd_pr__res_high_po w=0.35 l=398 $ about 0.24 uA per branch, high_po because ngspice drops the temperature coefficient of xhigh_po
 
 * start-up
 xmsp1 s1 vcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, tens of nA
@@ -24,7 +24,7 @@ xmpc icas p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=6 nf=5 ad=2.9 as=2.9 pd=2
 xmps iset p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=6 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2 $ two units
 
 * common-mode divider
-xrd1 vdd d1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ five equal segments of 1 meg hold the ratio
+xrd1 vdd d1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ five equal segments of 1 meg, xhigh_po because only their ratio sets vcm and vtrim
 xrd2 d1 vtrim vss sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ matches xrd1
 xrd3 vtrim vcm vss sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ matches xrd1
 xrd4 vcm d4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ matches xrd1

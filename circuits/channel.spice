@@ -3,7 +3,7 @@
 * amplifier, crossed so that outp follows inp
 xota vdd vss gp gn outn outp vcm vtrim trim3 trim2 trim1 trim0 vbp vbn vcasn ulura_ota
 xbias vdd vss vbp vbn vcasn iset vcm vtrim ulura_bias
-xsettle vdd vss iset gn outn gp outp ulura_settle
+xsettle vdd vss iset vcm gn outn gp outp ulura_settle
 
 * feedback
 xcfp gn outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ one unit, sets the gain of 100 with cin

@@ -71,3 +71,18 @@ At ff_hot the noise reached 5.14 uVrms, with the replica sinks second only to th
 
 ## Idle trim tails left floating
 An idle step's tail node had no DC path once its cells and its tail were both off. At tt, 70 C and 1.6 V one sample's operating point then failed every stepping method, and at ss_cold another sample held a ratio of -9.1 because its idle tails had drifted. Each idle tail node is now tied to vdd, which is also where the cells' wells belong while they are off.
+
+## Extracted fingers drawn either way round
+The first ota run on the extracted core stopped with "no mirror input M9" for the n half. Magic writes each finger's diffusions in drawing order, so on a shared diffusion every second finger comes out with its drain and source exchanged, and a single finger such as M9 can too. The measurement grouped fingers by their ordered terminals and found devices by their drain, so it split the loads and missed M9. Fingers are now grouped whichever way round they are written, and each group is turned to its operating point (the source of an nmos is its lower terminal, of a pmos its higher), for which the measurement deck prints the voltage of every channel net. The ota bench then gives 92.6 dB at tt on the extracted core, with the ratio from the operating points within 0.05 of the ratio implied by the simulated gain.
+
+## Reference resistor without its temperature coefficient
+The beta multiplier's resistor was a res_xhigh_po, whose body the kit writes as a behavioural source. ngspice drops the temperature coefficient and the noise of that source, and read the resistor as 397 kohm at 0 C, 27 C and 70 C, so every current in the channel missed the resistor's drift. The resistor is now a res_high_po of 0.35 um by 398 um. The reference current at tt is within 0.2 % of the old one (239.2 nA against 238.8 nA), and at ff_hot and 70 C it is now 273 nA instead of 290 nA. The lower currents raise the input noise at ff_hot from 4.61 uVrms to 4.67 uVrms. The common-mode divider and the CMFB sense stay res_xhigh_po, because only their ratios matter there.
+
+## Pseudo-resistor wells smaller than their devices
+Each well diode at a pseudo-resistor midpoint was 31.2 um2 with a perimeter of 29.2 um, less than a well that holds a device 20 um long. The diodes now carry wells drawn around their devices and a tap with the kit's 0.18 um enclosure (34.97 um2 and 45.22 um for well 1, 47.12 um2 and 46.38 um for well 2). The larger leakage moves the input common mode at ff_hot 23 mV further below the outputs and lowers the high-pass corner there from 0.84 Hz to 0.68 Hz. The shot noise of well 1 grows with its current, and the input noise at ff_hot rose from 4.67 uVrms to 4.77 uVrms.
+
+## Settle switches rectified large output swings
+Once the settle switches were open, each switch's drain junction sat between an amplifier input and the well on the output. A 1 Vpp differential train of QRS-like complexes at ff_hot (settle_swing deck) took one output 0.26 V below its common mode, forward-biased that junction, and left a baseline shift of -30.9 mV after the last complex. Each switch is now two PMOS in series whose shared well is their middle node, and an NMOS clamp holds that node at vcm while the switch is off. The junction at the amplifier input then stays between 17 mV and 24 mV through the whole train, and the shift falls to -9.4 mV. The same deck with ideal switches gives -9.5 mV, and with ideal switches and a linear 1.2 Tohm feedback resistor +0.3 mV, so what remains comes from the pseudo-resistors. The old junction also sat across Cf at zero bias, and without it the high-pass corner at ff_hot fell from 0.68 Hz to 0.57 Hz.
+
+## Settle timer did not re-arm after a short power-down
+When the supply fell, the timing capacitor pushed vc below vss, and 0.1 ms to 2 ms later vc still sat 0.14 V to 0.25 V under it. On the next 1 ms ramp the low-threshold PMOS of the first stage saw vc that far below vdd, raised y1 while the supply was still low, and xmf latched vc at vss, so the settle switches never closed. After a 1 ms power-down and a 1 ms ramp the input common mode at ff_hot was left 0.32 V below vcm (0.23 V with the old switches, whose junctions clamped it toward the outputs), from where only the pseudo-resistors return it, over tens of seconds. The first-stage PMOS are now standard-threshold devices, which that offset cannot turn on, and the switches close on every ramp at the three corners. The output common-mode error after the slow ramp at ff_hot fell from 34.2 mV to 24.6 mV, the same as after the fast ramp, and the hold after a fresh ramp grew from about 1.3 ms to 1.5 ms at tt and 1.9 ms at ss_cold.
