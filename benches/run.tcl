@@ -201,6 +201,27 @@ proc simulate {header body control name} {
             return $text
         }
     }
+
+    # a mismatch sample can send the kit's behavioural poly resistors to overflow in the first
+    # iterations whatever the stepping. the same circuit without mismatch then lends its node
+    # voltages as a nodeset, once
+    set nominal [regsub -line {^\.param MC_MM_SWITCH=1$} [slurp $header] {.param MC_MM_SWITCH=0}]
+    if {$nominal ne [slurp $header]} {
+        set path [file join $folder nominal_header.spice]
+        set channel [open $path w]
+        puts $channel $nominal
+        close $channel
+        set probe [list .control {*}[checked_op nominal_$name] .endc]
+        if {[catch {spice::run $folder [deck $path $body $probe] -name nominal_$name} probed] == 0 && [plausible $probed]} {
+            remember nominal_$name
+            foreach extra [list $nodeset [concat $nodeset [list $source]]] {
+                if {[catch {spice::run $folder [deck $header $body $control $extra] -name $name} text] == 0 && [plausible $text]} {
+                    remember $name
+                    return $text
+                }
+            }
+        }
+    }
     error "run.tcl: $name found no plausible operating point by any of its methods: [string range $text 0 300]"
 }
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and later by a second reading of the plan against the specification. Each finding is listed with its failing case, its severity, the fix taken, and the test or run that covers it. Results name the run that produced them. A run marked "not run yet" has a test or target defined but no recorded result.
+The plan was reviewed before design work, and later by a second reading of the plan against the specification. The first-cut channel was then reviewed on its netlists and by simulation (DR10 to DR18), and the changes made for those findings were reviewed once more as a changed plan (P1 to P4). Each finding is listed with its failing case, its severity, the fix taken, and the test or run that covers it. Results name the run that produced them. A run marked "not run yet" has a test or target defined but no recorded result.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,104 @@ The plan was reviewed before design work, and later by a second reading of the p
      - high
      - Trim conductance is added in differential mode only, through the cell pairs.
      - Common-mode output resistance +180 Mohm at codes 0, 8 and 15 (hand ac run at tt); ``loop.cmfb_pm_deg`` at every corner in ``signoff run``.
+
+   * - DR10
+     - At ss_cold the output common mode oscillated between 0.44 V and 0.545 V from 2 ms on while the loop bench printed 47 degrees for the CMFB loop; at tt and ff_hot a common-mode step rang for over 20 us.
+     - high
+     - Each DVE loop's positive path through the output won over its negative path through the replica drain above a few hundred kHz, because the output carried less than N times the replica capacitance. Each output now carries a 4 pF MIM inside the core, so the output is the slow node (change C3).
+     - The steps bench reads the output common mode in a quiet window and the ringing 100 us to 200 us after a common-mode, a supply and a differential step, as project rows at every corner. On the first-cut core it reads 136 mV of common-mode oscillation at ss_cold; on the present core RESULT_STEPS.
+   * - DR11
+     - The loop bench read the margin as 180 degrees less a wrapped phase, took the DVE return through the replica drain alone, and split the CMFB loop at the sense node, which four elements drive.
+     - high
+     - Each loop is broken where one block drives one input (the amplifier inputs, each error amplifier output, the CMFB amplifier output) and measured by Tian's double injection; the phase is unwrapped from 1 Hz, and a loop gain that is negative and above unity there gets no margin.
+     - ``tests/tcl/loop.test``: a two-pole loop of known margin (51.8 degrees), a loop whose phase passes -180 degrees twice (51.7), one at -235 degrees at its crossing (reads -55, fails), a latching loop with a right-half-plane pole (fails), the worst of three crossings in both orders, and the double injection against the return ratio of a bilateral ngspice circuit. Rows loop_sign, dve_loop_sign and cmfb_loop_sign. Margins in the final run: RESULT_LOOP.
+   * - DR12
+     - With the code held, the gain fell to 62.6 dB at ff, 1.3 V and 70 C and inverted at ss, 1.6 V and 0 C with the passives low.
+     - high
+     - The folding node is 40 mV lower (cascode bias device 0.7 um wide), so the output cascodes keep their headroom at 1.3 V and 70 C, and the trim search reads the error amplifier with its tail free (R3 below), which changed the codes it chooses.
+     - Project rows ota_gain_held (every corner, 30 samples, both supply and temperature extremes), ota_gain_crossed and the sign rows at the crossing corners. RESULT_HELD.
+   * - DR13
+     - The reference resistor was res_xhigh_po, whose temperature coefficient ngspice drops.
+     - medium
+     - res_high_po of 0.35 um by 398 um; res_xhigh_po stays where only ratios matter (the common-mode divider, the CMFB sense), with that reason beside it.
+     - Hand runs of the bias block: reference current 244.1, 239.2 and 229.3 nA at 0, 27 and 70 C at tt (240.7, 238.8, 234.6 before), and the same shape at ss_cold and ff_hot. The noise bench lists xrref among the contributions. The CMFB replica resistor is 4.3 % short of four times the sense resistor, so its absolute value enters the ratio and its dropped coefficient is not simulated; listed in signoff/pending.
+   * - DR14
+     - An output 0.25 V below its common mode forward-biased the settle switch junction at the amplifier input, and asymmetric swings built a baseline offset on Cf.
+     - medium
+     - Each settle switch is a T-switch of two PMOS sharing a well on their middle node, which an NMOS clamp holds at vcm while the switch is off (change C4).
+     - The settle_swing bench at ff_hot, four 1 Vpp QRS-like complexes: the baseline shift went from -33.0 mV to -10.9 mV; with ideal switches the deck gives -9.5 mV, so the rest comes from the pseudo-resistors. Row settle_baseline (at most 20 mV): RESULT_SETTLE.
+   * - DR15
+     - The function row at ff_hot included the drift after the settle switches opened.
+     - medium
+     - The function bench runs the same power-up twice, with and without the tone, and transforms the difference; it also runs an AC analysis at the tone frequency.
+     - Figure function.gain_error_db: 0.004 dB at tt (function bench). RESULT_FUNCTION.
+   * - DR16
+     - The start-up rows read the common mode at one instant and bounded neither the differential output nor the replica drains.
+     - medium
+     - The startup bench reads the common mode's extremes over a 0.5 ms window after each ramp, with 0.2 us steps, and bounds the differential output and each replica drain against its output.
+     - Rows startup_differential and startup_replica beside the locked ones, and the planted fault startup_injector_on. RESULT_STARTUP.
+   * - DR17
+     - The full-gain output swing was about 0.66 Vpp differential at tt, against the 1 Vpp planned.
+     - medium
+     - The swing bench states, at every corner, the differential output range and the input common-mode range over which the open-loop gain stays at 70 dB, from an open-loop copy of the amplifier held by a bench servo.
+     - RESULT_SWING.
+   * - DR18
+     - The pseudo-resistor well diodes were smaller than a well that holds their devices.
+     - low
+     - Each diode carries the area and perimeter of a well drawn around its devices and tap with the kit's 0.18 um enclosure.
+     - The highpass row at ff_hot: 0.84 Hz before, 0.57 Hz after (with the T-switch). RESULT_HP.
+   * - DR5
+     - The PMOS pairs could run out of headroom at ss_cold, and the error amplifiers stop above an output of about 0.65 V.
+     - high
+     - As above; the input common-mode sweep is part of the swing bench.
+     - The swing bench's input sweep at every corner: RESULT_DR5.
+   * - DR1 (30 samples)
+     - The DC balance of the DVE legs over mismatch.
+     - high
+     - As above.
+     - ``make review CORNER=tt SAMPLES=30`` and ``CORNER=ss_cold``, recorded in doc/review: RESULT_DR1.
+   * - End codes
+     - The trim end codes (0 to 2 and 13 to 15) were never held over supply and temperature, because 30 samples do not reach them.
+     - low
+     - A planted offset in a copy of the core (the replica mirror input 7 % narrow or wide) drives the search to the end codes, which are then held.
+     - ``make review-endcodes``, recorded in doc/review/endcodes.txt: RESULT_ENDCODES.
+   * - Crossings
+     - The benches had not been run at the crossings of process, supply, temperature and passives.
+     - high
+     - The passives-opposite extremes are corners of the sign-off (ss_cold_rlow, ff_hot_rhigh), and the supply and temperature crossings are held conditions of the OTA rows. Each block's shortest bench was run once at ss, 1.6 V, 0 C and at ff, 1.3 V, 70 C.
+     - ``make review-crossings``, recorded in doc/review/crossings.txt: RESULT_CROSSINGS.
+   * - R3
+     - The ratio from the operating points disagreed with the ratio implied by the simulated gain by up to 1.5 at ff and 70 C.
+     - high
+     - The error amplifier's two input gains come from a nodal solution of its own nets with its tail free; the formula had taken the tail as an ac ground, which swapped the two gains by 2 % at 70 C and low supply.
+     - ``tests/tcl/dve.test`` checks the nodal gains against a Cramer's-rule solution of the case netlist. Nominal ota runs: 0.005 at ff, 1.3 V, 70 C (1.11 before), 0.035 at ff_hot. Row ota_ratio_agreement: RESULT_AGREEMENT.
+   * - C3
+     - Change to the plan: the output is the dominant pole of the DVE stage, with a 4 pF MIM on each output inside the core; the replica MIM stays so that the DVE crossover stays under the error amplifier pole.
+     - high
+     - Reviewed as a changed plan (P1 to P4 below).
+     - The loop and steps benches at every corner.
+   * - C4
+     - Change to the plan: each settle switch is a T-switch clamped to vcm while off, and the timer's first stage is standard-threshold so it re-arms after a short power-down.
+     - medium
+     - Reviewed as a changed plan (P2 below).
+     - settle_swing, startup and function benches.
+   * - P1
+     - Review of the changed plan: at trim code 15 the differential loop gain starts near -173 degrees (negative) and still printed a 91 degree margin.
+     - medium
+     - A latching loop gets no margin in ``loop::margin``, and the three sign rows require a negative-feedback loop gain.
+     - ``loop.test`` case loop-1.8 (a right-half-plane pole, fails).
+   * - P2
+     - Review of the changed plan: with the settle switches on, the T-switch doubles the switch resistance and the differential loop margin falls to 38.5 degrees at ss_cold, passing about 30 degrees while the switches turn off.
+     - low
+     - None yet. The loop stays stable through the 1.5 ms to 1.9 ms of settling, and no row judges the settle state; listed in signoff/pending.
+     - The reviewer's hand runs (Tian's method with the switch gate from a bench source).
+   * - P3
+     - Review of the changed plan: the low-pass corner is 23 kHz at ss_cold and 29 kHz at ff_hot, not about 45 kHz.
+     - low
+     - The documents quote the channel bench.
+     - lowpass_corner row at every corner.
+   * - P4
+     - Review of the changed plan: the steps bench excited no differential mode before its step, a 50 mV electrode common-mode step barely reached the CMFB, and gear at 0.2 us damps a 1 MHz ring.
+     - low
+     - The electrodes are 20 kohm and 22 kohm, a 50 mV supply step excites the common mode, and the bench was checked once with trapezoidal integration at 0.1 us (within 1 %).
+     - steps bench at every corner.

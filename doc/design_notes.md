@@ -86,3 +86,21 @@ Once the settle switches were open, each switch's drain junction sat between an 
 
 ## Settle timer did not re-arm after a short power-down
 When the supply fell, the timing capacitor pushed vc below vss, and 0.1 ms to 2 ms later vc still sat 0.14 V to 0.25 V under it. On the next 1 ms ramp the low-threshold PMOS of the first stage saw vc that far below vdd, raised y1 while the supply was still low, and xmf latched vc at vss, so the settle switches never closed. After a 1 ms power-down and a 1 ms ramp the input common mode at ff_hot was left 0.32 V below vcm (0.23 V with the old switches, whose junctions clamped it toward the outputs), from where only the pseudo-resistors return it, over tens of seconds. The first-stage PMOS are now standard-threshold devices, which that offset cannot turn on, and the switches close on every ramp at the three corners. The output common-mode error after the slow ramp at ff_hot fell from 34.2 mV to 24.6 mV, the same as after the fast ramp, and the hold after a fresh ramp grew from about 1.3 ms to 1.5 ms at tt and 1.9 ms at ss_cold.
+
+## Output faster than the replica in the DVE loops
+With both DVE and CMFB loop gains measured by double injection, the DVE loop of each half crossed unity within 5 degrees of -180 at tt (-20 degrees at ss_cold) near 400 kHz, and the CMFB loop gain rose to +180 degrees at its crossing. The common-mode output impedance with the CMFB loop opened had two right-half-plane poles. Each DVE loop has a negative path through the replica drain and a positive one through the output, and the positive one wins wherever the output carries less than N times the replica's capacitance. The 0.2 pF replica MIM (meant to make the replica node the dominant pole) and its parasitics came to about 0.3 pF against about 1.3 pF of common-mode output capacitance, so N Cr exceeded Co. Each output now carries a 44 um by 44 um MIM (about 4 pF) to vss inside the core, so the output is the slow node, as in the published DVE stage. On the schematic the channel loop reads 91 degrees, the DVE loops 63 to 65 and the CMFB loop 56 to 58 at the three corners (loop bench), and the steps bench shows no ringing. The low-pass corner fell from about 140 kHz to 23 kHz to 29 kHz.
+
+## Loop margins from a wrapped phase
+The first loop bench read the margin as 180 degrees less the wrapped phase at the last unity crossing, took the DVE return through the replica drain alone, and split the CMFB loop at the sense node, which four elements drive. It printed 47 degrees for a CMFB loop that oscillated at ss_cold. Each loop is now broken where one block drives one input (the amplifier inputs, each error amplifier output, the CMFB amplifier output), measured by Tian's double injection, and its phase is unwrapped from 1 Hz. A loop whose gain is negative and above unity at 1 Hz latches, and is given no margin. ngspice applies only the first parameter of an `alter` line that sets both acmag and acphase, so the antiphase injection of the differential loop uses a negative acmag.
+
+## Error amplifier tail taken as an ac ground
+The ratio from the operating points disagreed with the ratio implied by the simulated gain by up to 1.3 at ff, 1.3 V and 70 C. Simulated apart at that point, the two input gains of the error amplifier were 1.174 from the output and 1.149 from the replica drain, while the formula gave 1.152 and 1.172. The formula took the error amplifier's tail as an ac ground, but the replica drain follows the output, so the pair sees mostly common mode and its tail moves. Each half's two gains now come from a nodal solution of the error amplifier's own nets, and the disagreement at that point fell to 0.005 (0.035 at ff_hot, under 0.001 at tt and ss_cold, nominal runs of the ota bench).
+
+## Cascodes squeezed at 1.3 V and 70 C
+At ff, 1.3 V and 70 C the folding node sat at 0.383 V under outputs at 0.487 V, so the output cascodes had 0.10 V, below four thermal voltages, and their conductance carried the folding node's into the output. The held ratio fell to -6.5 and one sample's gain to 69.1 dB. The cascode bias device is now 0.7 um wide instead of 0.5 um, which lowers the folding node by about 40 mV to some 70 mV above the sink saturation voltage at ff and 70 C. The nominal gain there rose from 82.0 dB to 85.9 dB, and at ss, 1.3 V and 70 C from 80.3 dB to 85.1 dB, with the noise unchanged (schematic, ota and noise benches).
+
+## Step bench read before the channel had settled
+With the larger output capacitors the channel settles with a time constant near 7 us, and the first windows, 20 us after each step, read 1 mV to 3 mV of plain exponential settling as ringing. Each step is now read from 100 us to 200 us after it. The same bench on the first-cut core (without the output capacitors) reads a 136 mV common-mode oscillation at ss_cold in its quiet window, and gear at 0.2 us agrees with trapezoidal integration at 0.1 us within 1 %.
+
+## Mismatch samples that overflowed in the first iterations
+In the 30-sample review runs at ss_cold, two samples (9 and 29) found no operating point by any stepping method: the kit's behavioural poly resistors overflowed (`2.2e+182 out of range for ^`) in the first iterations, and ngspice reported it as an error although the final point was sound. When every method fails on a mismatch sample, run.tcl now solves the same circuit once without mismatch and retries with its node voltages as a nodeset. Both samples then run.
