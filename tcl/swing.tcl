@@ -12,7 +12,7 @@ proc swing::Number {word number} {
     return [expr {double($word)}]
 }
 
-# point lines of both sweeps and the bias line, as printed by benches/swing.sp
+# point, failed and bias lines, as printed by benches/swing.sp
 proc swing::parse {text} {
     variable fields
     set result [dict create output {} input {}]
@@ -38,6 +38,9 @@ proc swing::parse {text} {
                     dict set point target 0.0
                 }
                 dict lappend result $kind $point
+            }
+            failed {
+                error "swing: line $number: no plausible operating point for the [lindex $words 1] point at [lindex $words 2]"
             }
             bias {
                 if {[llength $words] != 3 || [lindex $words 1] ne "vcm"} {

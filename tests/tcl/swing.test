@@ -124,7 +124,12 @@ test swing-3.7 {a garbled bias line} -body {
     swing::parse [join [concat [outputLines lopsided] [list "bias vcm"] [lrange $inputs 1 end]] \n]
 } -returnCodes error -match glob -result {swing: line * garbled bias line*}
 
-test swing-3.8 {the same output point twice} -body {
+test swing-3.8 {a point with no plausible operating point} -body {
+    set lines [concat [outputLines lopsided 0 0.2] [list "failed output -0.025"] $inputs]
+    swing::figures [swing::parse [join $lines \n]]
+} -returnCodes error -result {swing: line 10: no plausible operating point for the output point at -0.025}
+
+test swing-3.9 {the same output point twice} -body {
     set lines [concat [outputLines lopsided] [list "point output 0.1 85 1 0.1"] $inputs]
     swing::figures [swing::parse [join $lines \n]]
 } -returnCodes error -match glob -result {swing: two output points at 0.1}

@@ -1,0 +1,134 @@
+Ulura amplifier open-loop gain across output swing and input common mode
+.include hand.spice
+.param code=8
+.include trim.spice
+vdd vdd 0 {vdd}
+
+* channel for the trim search
+rsp 0 inp 20k
+rsn 0 inn 20k
+xch vdd 0 inp inn outp outn trim3 trim2 trim1 trim0 ulura_channel
+.nodeset v(outp)={0.4*vdd} v(outn)={0.4*vdd} v(xch.xota.xcmfb.sense)={0.4*vdd} v(xch.xota.repp)={0.4*vdd} v(xch.xota.repn)={0.4*vdd}
+clp outp 0 1p
+cln outn 0 1p
+
+* open-loop copy with its own bias
+xamp vdd 0 ap an aop aon bvcm bvtrim trim3 trim2 trim1 trim0 bvbp bvbn bvcasn ulura_ota
+xbamp vdd 0 bvbp bvbn bvcasn biset bvcm bvtrim ulura_bias
+.nodeset v(aop)={0.4*vdd} v(aon)={0.4*vdd} v(xamp.xcmfb.sense)={0.4*vdd} v(xamp.repp)={0.4*vdd} v(xamp.repn)={0.4*vdd}
+rbiset biset 0 1meg
+caop aop 0 1p
+caon aon 0 1p
+
+* differential output servo
+* the drive saturates at 20 mv, so a target beyond the swing leaves the output short of it
+* instead of failing the operating point, and the sweep ends there. the 1e15 s filter opens
+* the servo at 1 mhz
+vtarget setpoint 0 dc 0
+bservo servo 0 v=0.02*tanh(1000*(v(setpoint)-v(aop)+v(aon))/0.02)
+rservo servo held 1g
+cservo held 0 1meg
+
+* input drive around the bias block's vcm
+ecm cmref 0 bvcm 0 1
+voffset cmin cmref dc 0
+vexcite drive held dc 0 ac 1
+einp ap cmin drive 0 0.5
+einn an cmin drive 0 -0.5
+
+* lines: point output TARGET GAIN_DB SIGN OUTPUT_V
+*        point input VCM_IN GAIN_DB SIGN OUTPUT_V TAIL_V EAP_DB EAN_DB
+*        failed output TARGET, failed input VCM_IN
+.control
+setplot const
+option keepopinfo
+let step = 0.05
+let k = 0
+let target = 0
+let running = 1
+let attempt = 0
+let good = 0
+let inside = 0
+let output = 0
+let tail_v = 0
+let vcm_in = 0
+let vcm = 0
+let gain_db = 0
+let sign = 0
+let eap_db = 0
+let ean_db = 0
+
+* sweeps 1 and -1 walk the output target outward from zero until the servo loses it,
+* sweep 0 walks the input common mode at zero output
+foreach sweep 1 -1 0
+  let k = 0
+  if $sweep lt 0
+    let k = 1
+  end
+  if $sweep eq 0
+    let k = -7
+  end
+  let running = 1
+  while running
+    destroy all
+    let target = 0
+    if $sweep eq 0
+      alter voffset dc = k*0.02
+    else
+      let target = $sweep*k*step
+    end
+    alter vtarget dc = target
+
+    * the kit's poly resistor models let the operating point land on false states with
+    * a replica drain near -0.9 v. each of the two start-up methods misses different
+    * points, so a point off the rails or off its target is solved again with the other
+    let attempt = 0
+    let good = 0
+    while good eq 0 and attempt le 1
+      option noopiter=$&attempt
+      ac lin 1 1e-3 1e-3
+      let gain_db = db((v(aop)-v(aon))/(v(ap)-v(an)))
+      let sign = 2*(real((v(aop)-v(aon))/(v(ap)-v(an))) gt 0)-1
+      let eap_db = db(v(xamp.vgp)/(v(xamp.repp)-v(aop)))
+      let ean_db = db(v(xamp.vgn)/(v(xamp.repn)-v(aon)))
+      setplot previous
+      let output = v(aop)-v(aon)
+      let vcm_in = v(cmin)
+      let vcm = v(bvcm)
+      let tail_v = v(vdd)-v(xamp.xcore.tail)
+      let inside = 1
+      foreach node aop aon xamp.repp xamp.repn xamp.xcmfb.sense
+        if v($node) lt -0.3 or v($node) gt v(vdd)+0.3
+          let inside = 0
+        end
+      end
+      let good = inside and abs(output-target) le 1e-3
+      let attempt = attempt+1
+    end
+    option noopiter=0
+
+    if inside eq 0
+      if $sweep eq 0
+        echo failed input $&vcm_in
+      else
+        echo failed output $&target
+      end
+    else
+      if $sweep eq 0
+        echo point input $&vcm_in $&gain_db $&sign $&output $&tail_v $&eap_db $&ean_db
+      else
+        echo point output $&target $&gain_db $&sign $&output
+      end
+    end
+
+    let k = k+1
+    if $sweep eq 0
+      let running = inside and k le 7
+    else
+      let running = good and k*step le 0.8+1e-6
+    end
+  end
+end
+echo bias vcm $&vcm
+.endc
+.end
