@@ -144,8 +144,10 @@ proc deck {header body control {extra {}}} {
 }
 
 # gmin stepping can land the kit's behavioural poly resistors on a state tens of kilovolts
-# away, and source stepping alone sometimes fails. each run therefore opens with an
-# operating point checked against the rails. a run that fails the check, or falls back
+# away, source stepping alone sometimes fails, and the closed channel also has a latched dc
+# solution with its outputs at vss and its inputs near vdd. each run therefore opens with an
+# operating point whose outputs, replica drains, sense node and amplifier inputs must lie
+# between 0.15 v and 1.2 v, around the common mode. a run that fails the check, or falls back
 # to a transient operating point (which can leave the settle timer on), is repeated with
 # the node voltages of the last good operating point as a nodeset, then with source
 # stepping alone, then with both
@@ -160,7 +162,7 @@ proc plausible {text} {
     global watched
     foreach node $watched {
         if {![regexp -line "^v\\([string map {. \\.} $node]\\) = (\\S+)\$" $text -> volts] ||
-            ![string is double -strict $volts] || $volts < -0.3 || $volts > 2.0} {
+            ![string is double -strict $volts] || $volts < 0.15 || $volts > 1.2} {
             return 0
         }
     }
@@ -262,7 +264,8 @@ foreach half {p n} {
     dict set roles $half [dict create out [net $core out$half] rep [net $core rep$half] \
         vg [net $core vg$half] fold [net $core fold$half] ea xch.xota.xea$half]
 }
-set watched [list outp outn [net xch.xota.xcmfb sense] [net $core repp] [net $core repn]]
+set watched [list outp outn [net xch.xota.xcmfb sense] [net $core repp] [net $core repn] \
+    [net $core inp] [net $core inn]]
 set measure_control [concat [list .control] [dve::print_lines $elements $roles] \
     [list "ac lin 1 1e-3 1e-3"] [dve::resistor_lines $elements $roles] [list .endc]]
 set excitation [list "idveexcite 0 [net $core inp] dc 0 ac 1e-9"]

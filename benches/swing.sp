@@ -66,14 +66,14 @@ foreach sweep 1 -1 0
     let k = 1
   end
   if $sweep eq 0
-    let k = -7
+    let k = -6
   end
   let running = 1
   while running
     destroy all
     let target = 0
     if $sweep eq 0
-      alter voffset dc = k*0.02
+      alter voffset dc = k*0.025
     else
       let target = $sweep*k*step
     end
@@ -123,7 +123,7 @@ foreach sweep 1 -1 0
 
     let k = k+1
     if $sweep eq 0
-      let running = inside and k le 7
+      let running = inside and k le 6
     else
       let running = good and k*step le 0.8+1e-6
     end

@@ -36,7 +36,13 @@ if {$first < 0 || $last < $first} {
     exit 1
 }
 set stamp [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
-set block "$begin\nFrom `$run` on $stamp, schematic netlists (no layout is drawn yet).\n\n$rows\n"
+set block "$begin\nFrom `$run` on $stamp: the OTA core extracted from its layout, every other block from its schematic.\n\n$rows\n"
+set core [file join $root build signoff ulura_ota_core spec table.md]
+if {[file readable $core]} {
+    set channel [open $core]
+    append block "\nThe drawn core alone, from `signoff run signoff/ulura_ota_core.toml` on $stamp (zero DRC errors and an LVS match are part of that run):\n\n[string trim [read $channel]]\n"
+    close $channel
+}
 set text [string replace $text $first [expr {$last - 1}] $block]
 set channel [open $readme w]
 puts -nonewline $channel $text
