@@ -4,7 +4,7 @@
 xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ 1 uA master of every pmos source, two unit fingers for a tail error within the cmfb range
 xmbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 1 uA master of every nmos sink, long because sink flicker noise falls as 1/l2
 xmca vcasn vcasn casb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies the cascode gate-source drop at a quarter of its density
-xmcb casb vcasn vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=20 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ sets the folding node near 0.33 v, about 70 mv above the sink vdsat at ff and 70 c, which leaves the cascodes room at 1.3 v
+xmcb casb vcasn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the folding node some 70 mv lower than a 0.5 um device would, so the output cascodes keep their headroom at 1.3 v and 70 c with the common mode 50 mv low
 
 * input pair and tail
 xmt tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=24 ad=27.8 as=27.8 pd=206 ps=206 $ 12 uA, 24 unit fingers, vdsat near 0.1 v at ss_cold

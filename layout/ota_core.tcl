@@ -191,7 +191,7 @@ set lvtn sky130_fd_pr__nfet_01v8_lvt
 set nfet sky130_fd_pr__nfet_01v8
 row up vss [list [list $lvtn 6 6 {repp vcasn foldrp}] \
     [list $lvtn 6 6 {outp vcasn foldp vcasn outp vcasn foldp vcasn outp}] \
-    [list $lvtn 1 1 {vcasn vcasn casb}] [list $nfet 0.7 20 {casb vcasn vss}] \
+    [list $lvtn 1 1 {vcasn vcasn casb}] [list $nfet 1.0 20 {casb vcasn vss}] \
     [list $lvtn 6 6 {outn vcasn foldn vcasn outn vcasn foldn vcasn outn}] \
     [list $lvtn 6 6 {foldrn vcasn repn}]]
 

@@ -97,10 +97,17 @@ The first loop bench read the margin as 180 degrees less the wrapped phase at th
 The ratio from the operating points disagreed with the ratio implied by the simulated gain by up to 1.3 at ff, 1.3 V and 70 C. Simulated apart at that point, the two input gains of the error amplifier were 1.174 from the output and 1.149 from the replica drain, while the formula gave 1.152 and 1.172. The formula took the error amplifier's tail as an ac ground, but the replica drain follows the output, so the pair sees mostly common mode and its tail moves. Each half's two gains now come from a nodal solution of the error amplifier's own nets, and the disagreement at that point fell to 0.005 (0.035 at ff_hot, under 0.001 at tt and ss_cold, nominal runs of the ota bench).
 
 ## Cascodes squeezed at 1.3 V and 70 C
-At ff, 1.3 V and 70 C the folding node sat at 0.383 V under outputs at 0.487 V, so the output cascodes had 0.10 V, below four thermal voltages, and their conductance carried the folding node's into the output. The held ratio fell to -6.5 and one sample's gain to 69.1 dB. The cascode bias device is now 0.7 um wide instead of 0.5 um, which lowers the folding node by about 40 mV to some 70 mV above the sink saturation voltage at ff and 70 C. The nominal gain there rose from 82.0 dB to 85.9 dB, and at ss, 1.3 V and 70 C from 80.3 dB to 85.1 dB, with the noise unchanged (schematic, ota and noise benches).
+At ff, 1.3 V and 70 C the folding node sat at 0.383 V under outputs at 0.487 V, so the output cascodes had 0.10 V, below four thermal voltages, and their conductance carried the folding node's into the output. The held ratio fell to -6.5 and one sample's gain to 69.1 dB. The folding node is set by the cascode bias device xmcb, and three widths were tried:
+- 0.7 um instead of 0.5 um lowered the folding node by about 40 mV. The nominal gain at ff, 1.3 V and 70 C rose from 82.0 dB to 85.9 dB and at ss, 1.3 V and 70 C from 80.3 dB to 85.1 dB (schematic, ota bench), but the sign-off run still found sample 28 of ss with the passives low at 67.8 dB at 1.3 V and 70 C, where the CMFB leaves the output common mode 51 mV under vcm.
+- 0.85 um gave no more at ff, 1.3 V and 70 C on the schematic (84.8 dB), and 73.8 dB at the failing point on the extracted core.
+- 1.0 um gave 76.3 dB at the failing point and 83.1 dB at ff, 1.3 V, 70 C, sample 28 (80.4 dB at 0.7 um), with the ratio at ss, 1.6 V, 0 C, sample 7 down from 0.23 to 0.11, the noise at ff_hot down from 4.72 uVrms to 4.61 uVrms and at ss_cold from 4.28 to 4.20, and ff_hot sample 7 down from 82.9 dB to 80.9 dB, because the sinks there come nearer their saturation voltage. The device is now 1.0 um wide.
+The cause that remains is the CMFB's static error over mismatch (listed in signoff/pending).
 
 ## Step bench read before the channel had settled
 With the larger output capacitors the channel settles with a time constant near 7 us, and the first windows, 20 us after each step, read 1 mV to 3 mV of plain exponential settling as ringing. Each step is now read from 100 us to 200 us after it. The same bench on the first-cut core (without the output capacitors) reads a 136 mV common-mode oscillation at ss_cold in its quiet window, and gear at 0.2 us agrees with trapezoidal integration at 0.1 us within 1 %.
 
 ## Mismatch samples that overflowed in the first iterations
 In the 30-sample review runs at ss_cold, two samples (9 and 29) found no operating point by any stepping method: the kit's behavioural poly resistors overflowed (`2.2e+182 out of range for ^`) in the first iterations, and ngspice reported it as an error although the final point was sound. When every method fails on a mismatch sample, run.tcl now solves the same circuit once without mismatch and retries with its node voltages as a nodeset. Both samples then run.
+
+## A latched dc solution of the closed channel
+In the first sign-off run with the held rows at every corner, two held points at ss, 1.6 V (sample 14 at 0 C, sample 19 at 70 C) printed gains of -72 dB and -29 dB while the same circuit's trim runs read a ratio near zero. Their gain runs had landed on a second dc solution with both outputs near 13 mV and both amplifier inputs near 1.4 V: the input pair is off, and the pseudo-resistors carry nothing across their 1.4 V. The settle switches keep a real power-up out of that state, but an operating point can find it. The check on every operating point in run.tcl now asks the outputs, replica drains, sense node and amplifier inputs to lie between 0.15 V and 1.2 V, and both points then gave 94.9 dB and 91.4 dB.
