@@ -145,9 +145,10 @@ proc deck {header body control {extra {}}} {
 
 # gmin stepping can land the kit's behavioural poly resistors on a state tens of kilovolts
 # away, source stepping alone sometimes fails, and the closed channel also has a latched dc
-# solution with its outputs at vss and its inputs near vdd. each run therefore opens with an
-# operating point whose outputs, replica drains, sense node and amplifier inputs must lie
-# between 0.15 v and 1.2 v, around the common mode. a run that fails the check, or falls back
+# solution with its outputs within 20 mv of vss and its inputs near vdd. each run therefore
+# opens with an operating point whose outputs, replica drains, sense node and amplifier inputs
+# must lie between 50 mv and 2 v. the window is no tighter, because a planted fault must still
+# run to its failing figure. a run that fails the check, or falls back
 # to a transient operating point (which can leave the settle timer on), is repeated with
 # the node voltages of the last good operating point as a nodeset, then with source
 # stepping alone, then with both
@@ -162,7 +163,7 @@ proc plausible {text} {
     global watched
     foreach node $watched {
         if {![regexp -line "^v\\([string map {. \\.} $node]\\) = (\\S+)\$" $text -> volts] ||
-            ![string is double -strict $volts] || $volts < 0.15 || $volts > 1.2} {
+            ![string is double -strict $volts] || $volts < 0.05 || $volts > 2.0} {
             return 0
         }
     }

@@ -91,7 +91,7 @@ The plan was reviewed before design work, and later by a second reading of the p
    * - DR12
      - With the code held, the gain fell to 62.6 dB at ff, 1.3 V and 70 C and inverted at ss, 1.6 V and 0 C with the passives low.
      - high
-     - The folding node is 40 mV lower (cascode bias device 0.7 um wide), so the output cascodes keep their headroom at 1.3 V and 70 C, and the trim search reads the error amplifier with its tail free (R3 below), which changed the codes it chooses.
+     - The folding node is about 70 mV lower (cascode bias device 1 um wide instead of 0.5 um), so the output cascodes keep their headroom at 1.3 V and 70 C, which narrows the held ratio, and the trim search reads the error amplifier with its tail free (R3 below), which changed the codes it chooses. The three widths tried are recorded in doc/design_notes.md.
      - Project rows ota_gain_held (every corner, 30 samples, both supply and temperature extremes), ota_gain_crossed and the sign rows at the crossing corners. RESULT_HELD.
    * - DR13
      - The reference resistor was res_xhigh_po, whose temperature coefficient ngspice drops.
@@ -132,17 +132,17 @@ The plan was reviewed before design work, and later by a second reading of the p
      - The DC balance of the DVE legs over mismatch.
      - high
      - As above.
-     - ``make review CORNER=tt SAMPLES=30`` and ``CORNER=ss_cold``, recorded in doc/review: RESULT_DR1.
+     - ``make review CORNER=tt SAMPLES=30`` and ``CORNER=ss_cold``, recorded in doc/review: at codes 0, 8 and 15 over the samples at tt, the output common mode ranged from 0.567 V to 0.640 V (vcm 0.60 V), the CMFB sink from 0.72 uA to 1.35 uA, the error amplifier corrections from -13 nA to +24 nA and the replica drains from -14 mV to +14 mV of their outputs; at ss_cold from 0.461 V to 0.544 V (vcm 0.52 V), 0.41 uA to 1.01 uA, -22 nA to +16 nA and -21 mV to +9 mV. These runs were made with the cascode bias device at 0.7 um. Two ss_cold samples first found no operating point, which led to the nominal-nodeset retry in run.tcl. The common-mode spread is listed in signoff/pending.
    * - End codes
      - The trim end codes (0 to 2 and 13 to 15) were never held over supply and temperature, because 30 samples do not reach them.
      - low
      - A planted offset in a copy of the core (the replica mirror input 7 % narrow or wide) drives the search to the end codes, which are then held.
-     - ``make review-endcodes``, recorded in doc/review/endcodes.txt: RESULT_ENDCODES.
+     - ``make review-endcodes``, recorded in doc/review/endcodes.txt: with the replica input narrow the search ends at code 0 at tt and ss_cold (ss_cold flagged out of range, its code 0 ratio 0.24 above the target) and code 3 at ff_hot, and with it wide at code 15 at all three corners; held at both supply and both temperature extremes the gain stays between 80.5 dB and 94.6 dB with a positive sign, and the two ratios agree within 0.15. These runs were made with the cascode bias device at 0.7 um.
    * - Crossings
      - The benches had not been run at the crossings of process, supply, temperature and passives.
      - high
      - The passives-opposite extremes are corners of the sign-off (ss_cold_rlow, ff_hot_rhigh), and the supply and temperature crossings are held conditions of the OTA rows. Each block's shortest bench was run once at ss, 1.6 V, 0 C and at ff, 1.3 V, 70 C.
-     - ``make review-crossings``, recorded in doc/review/crossings.txt: RESULT_CROSSINGS.
+     - ``make review-crossings``, recorded in doc/review/crossings.txt: every row met at both crossings (ss, 1.6 V, 0 C and ff, 1.3 V, 70 C): channel margin 91.3 and 91.4 degrees, DVE 65.3 and 64.6, CMFB 55.7 and 58.9, noise 4.17 and 4.79 uVrms, CMRR 134.6 and 132.6 dB, power 30.7 and 32.0 uW, reference current 1.8 % and 2.0 %, common mode 5.1 mV and 18.1 mV, and no ringing in the steps bench. These runs were made with the cascode bias device at 0.7 um.
    * - R3
      - The ratio from the operating points disagreed with the ratio implied by the simulated gain by up to 1.5 at ff and 70 C.
      - high

@@ -110,4 +110,7 @@ With the larger output capacitors the channel settles with a time constant near 
 In the 30-sample review runs at ss_cold, two samples (9 and 29) found no operating point by any stepping method: the kit's behavioural poly resistors overflowed (`2.2e+182 out of range for ^`) in the first iterations, and ngspice reported it as an error although the final point was sound. When every method fails on a mismatch sample, run.tcl now solves the same circuit once without mismatch and retries with its node voltages as a nodeset. Both samples then run.
 
 ## A latched dc solution of the closed channel
-In the first sign-off run with the held rows at every corner, two held points at ss, 1.6 V (sample 14 at 0 C, sample 19 at 70 C) printed gains of -72 dB and -29 dB while the same circuit's trim runs read a ratio near zero. Their gain runs had landed on a second dc solution with both outputs near 13 mV and both amplifier inputs near 1.4 V: the input pair is off, and the pseudo-resistors carry nothing across their 1.4 V. The settle switches keep a real power-up out of that state, but an operating point can find it. The check on every operating point in run.tcl now asks the outputs, replica drains, sense node and amplifier inputs to lie between 0.15 V and 1.2 V, and both points then gave 94.9 dB and 91.4 dB.
+In the first sign-off run with the held rows at every corner, two held points at ss, 1.6 V (sample 14 at 0 C, sample 19 at 70 C) printed gains of -72 dB and -29 dB while the same circuit's trim runs read a ratio near zero. Their gain runs had landed on a second dc solution with both outputs near 13 mV and both amplifier inputs near 1.4 V: the input pair is off, and the pseudo-resistors carry nothing across their 1.4 V. The settle switches keep a real power-up out of that state, but an operating point can find it. The check on every operating point in run.tcl now asks the outputs, replica drains, sense node and amplifier inputs to lie between 50 mV and 2 V, and both points then gave 94.9 dB and 91.4 dB. A window of 0.15 V to 1.2 V was tried first, and rejected the operating point of the planted start-up fault too (outputs at 1.30 V), so the fault could no longer run to its failing figure.
+
+## Transient and AC gain apart at 20 Hz and 70 C
+The function bench's transient gain at 20 Hz reads 40.13 dB at ff_hot against 40.03 dB from AC at the same frequency and 39.90 dB at 1 kHz, with or without the common-mode tone and at 0.1 mV or 0.5 mV of tone. Each pseudo-resistor is two series pairs with a well diode at each midpoint, so near 20 Hz at 70 C its admittance carries a small negative susceptance (its resistance times the well capacitance gives a time constant near 10 ms), which cancels part of Cf and lifts the gain above Cin / Cf. How much depends on the pseudo-resistor's bias, which 20 ms to 270 ms after the settle switches open is not yet the dc equilibrium that the AC analysis takes. At tt and ss_cold, where the pseudo-resistors are far larger, the two agree within 0.01 dB. The pseudo-resistor has not been changed, and the row comparing the two stands in signoff/pending.
