@@ -82,17 +82,17 @@ The plan was reviewed before design work, and later by a second reading of the p
      - At ss_cold the output common mode oscillated between 0.44 V and 0.545 V from 2 ms on while the loop bench printed 47 degrees for the CMFB loop; at tt and ff_hot a common-mode step rang for over 20 us.
      - high
      - Each DVE loop's positive path through the output won over its negative path through the replica drain above a few hundred kHz, because the output carried less than N times the replica capacitance. Each output now carries a 4 pF MIM inside the core, so the output is the slow node (change C3).
-     - The steps bench reads the output common mode in a quiet window and the ringing 100 us to 200 us after a common-mode, a supply and a differential step, as project rows at every corner. On the first-cut core it reads 136 mV of common-mode oscillation at ss_cold; on the present core RESULT_STEPS.
+     - The steps bench reads the output common mode in a quiet window and the ringing 100 us to 200 us after a common-mode, a supply and a differential step, as project rows at every corner. On the first-cut core it reads 136 mV of common-mode oscillation at ss_cold; on the present core quiet common mode at most 0.0028 mV (ss_cold_rlow), common-mode ringing at most 0.006 mV (ss_cold_rlow), supply ringing at most 0.0019 mV (ss_cold_rlow), differential ringing at most 0.03211 mV (ff_hot), overshoot at most 0.11221 % (ff_hot).
    * - DR11
      - The loop bench read the margin as 180 degrees less a wrapped phase, took the DVE return through the replica drain alone, and split the CMFB loop at the sense node, which four elements drive.
      - high
      - Each loop is broken where one block drives one input (the amplifier inputs, each error amplifier output, the CMFB amplifier output) and measured by Tian's double injection; the phase is unwrapped from 1 Hz, and a loop gain that is negative and above unity there gets no margin.
-     - ``tests/tcl/loop.test``: a two-pole loop of known margin (51.8 degrees), a loop whose phase passes -180 degrees twice (51.7), one at -235 degrees at its crossing (reads -55, fails), a latching loop with a right-half-plane pole (fails), the worst of three crossings in both orders, and the double injection against the return ratio of a bilateral ngspice circuit. Rows loop_sign, dve_loop_sign and cmfb_loop_sign. Margins in the final run: RESULT_LOOP.
+     - ``tests/tcl/loop.test``: a two-pole loop of known margin (51.8 degrees), a loop whose phase passes -180 degrees twice (51.7), one at -235 degrees at its crossing (reads -55, fails), a latching loop with a right-half-plane pole (fails), the worst of three crossings in both orders, and the double injection against the return ratio of a bilateral ngspice circuit. Rows loop_sign, dve_loop_sign and cmfb_loop_sign. Margins in the final run: channel 91.08 deg (ss_cold), DVE 58.625 deg (ss_cold_rlow), CMFB 46.37 deg (ss_cold_rlow), each the worst of the five corners.
    * - DR12
      - With the code held, the gain fell to 62.6 dB at ff, 1.3 V and 70 C and inverted at ss, 1.6 V and 0 C with the passives low.
      - high
      - The folding node is about 70 mV lower (cascode bias device 1 um wide instead of 0.5 um), so the output cascodes keep their headroom at 1.3 V and 70 C, which narrows the held ratio, and the trim search reads the error amplifier with its tail free (R3 below), which changed the codes it chooses. The three widths tried are recorded in doc/design_notes.md.
-     - Project rows ota_gain_held (every corner, 30 samples, both supply and temperature extremes), ota_gain_crossed and the sign rows at the crossing corners. RESULT_HELD.
+     - Project rows ota_gain_held (every corner, 30 samples, both supply and temperature extremes), ota_gain_crossed and the sign rows at the crossing corners. In the final run the held gain is at least 73.291 dB (ff_hot_rhigh temp=70 vdd=1.6 sample 7) over 600 held points, and the held ratio at most 0.34347 (ff_hot temp=0 vdd=1.6 sample 29).
    * - DR13
      - The reference resistor was res_xhigh_po, whose temperature coefficient ngspice drops.
      - medium
@@ -102,32 +102,32 @@ The plan was reviewed before design work, and later by a second reading of the p
      - An output 0.25 V below its common mode forward-biased the settle switch junction at the amplifier input, and asymmetric swings built a baseline offset on Cf.
      - medium
      - Each settle switch is a T-switch of two PMOS sharing a well on their middle node, which an NMOS clamp holds at vcm while the switch is off (change C4).
-     - The settle_swing bench at ff_hot, four 1 Vpp QRS-like complexes: the baseline shift went from -33.0 mV to -10.9 mV; with ideal switches the deck gives -9.5 mV, so the rest comes from the pseudo-resistors. Row settle_baseline (at most 20 mV): RESULT_SETTLE.
+     - The settle_swing bench at ff_hot, four 1 Vpp QRS-like complexes: the baseline shift went from -33.0 mV to -10.9 mV; with ideal switches the deck gives -9.5 mV, so the rest comes from the pseudo-resistors. Row settle_baseline (at most 20 mV): 11.455 mV (ff_hot).
    * - DR15
      - The function row at ff_hot included the drift after the settle switches opened.
      - medium
      - The function bench runs the same power-up twice, with and without the tone, and transforms the difference; it also runs an AC analysis at the tone frequency.
-     - Figure function.gain_error_db: 0.004 dB at tt (function bench). RESULT_FUNCTION.
+     - Figure function.gain_error_db: 0.004 dB at tt (function bench). In the final run 0.1052 dB (ff_hot); the two 70 C corners miss (signoff/pending).
    * - DR16
      - The start-up rows read the common mode at one instant and bounded neither the differential output nor the replica drains.
      - medium
      - The startup bench reads the common mode's extremes over a 0.5 ms window after each ramp, with 0.2 us steps, and bounds the differential output and each replica drain against its output.
-     - Rows startup_differential and startup_replica beside the locked ones, and the planted fault startup_injector_on. RESULT_STARTUP.
+     - Rows startup_differential and startup_replica beside the locked ones, and the planted fault startup_injector_on. Worst in the final run: reference current 3.3548 % (ff_hot_rhigh), common mode 41.175 mV (ff_hot), differential output 0.0005892 mV (ff_hot), replica drains 8.7903 mV (ss_cold_rlow).
    * - DR17
      - The full-gain output swing was about 0.66 Vpp differential at tt, against the 1 Vpp planned.
      - medium
      - The swing bench states, at every corner, the differential output range and the input common-mode range over which the open-loop gain stays at 70 dB, from an open-loop copy of the amplifier held by a bench servo.
-     - RESULT_SWING.
+     - Final run (full_gain_swing, 50 mV steps): 0.9 Vpp at tt, 0.5 at ss_cold, 0.8 at ff_hot, 0.3 at ss_cold_rlow and 0.5 at ff_hot_rhigh, with 90.3, 87.6, 82.4, 83.9 and 80.5 dB at zero output; the 1 Vpp of the THD stretch row is not reached at full gain.
    * - DR18
      - The pseudo-resistor well diodes were smaller than a well that holds their devices.
      - low
      - Each diode carries the area and perimeter of a well drawn around its devices and tap with the kit's 0.18 um enclosure.
-     - The highpass row at ff_hot: 0.84 Hz before, 0.57 Hz after (with the T-switch). RESULT_HP.
+     - The highpass row at ff_hot: 0.84 Hz before, 0.57 Hz after (with the T-switch). Final run: 0.55843 Hz (ff_hot).
    * - DR5
      - The PMOS pairs could run out of headroom at ss_cold, and the error amplifiers stop above an output of about 0.65 V.
      - high
      - As above; the input common-mode sweep is part of the swing bench.
-     - The swing bench's input sweep at every corner: RESULT_DR5.
+     - The swing bench's input sweep at every corner: tail drop at the tone's peak at least 0.14898 V (ss_cold_rlow) (row tail_headroom, at least 0.08 V); the input common mode holds 70 dB up to 0.595 V at ss_cold and 0.570 V at ss_cold_rlow (vcm 0.52 V), so at ss_cold_rlow only just to the peak of the 100 mVpp tone.
    * - DR1 (30 samples)
      - The DC balance of the DVE legs over mismatch.
      - high
@@ -147,7 +147,7 @@ The plan was reviewed before design work, and later by a second reading of the p
      - The ratio from the operating points disagreed with the ratio implied by the simulated gain by up to 1.5 at ff and 70 C.
      - high
      - The error amplifier's two input gains come from a nodal solution of its own nets with its tail free; the formula had taken the tail as an ac ground, which swapped the two gains by 2 % at 70 C and low supply.
-     - ``tests/tcl/dve.test`` checks the nodal gains against a Cramer's-rule solution of the case netlist. Nominal ota runs: 0.005 at ff, 1.3 V, 70 C (1.11 before), 0.035 at ff_hot. Row ota_ratio_agreement: RESULT_AGREEMENT.
+     - ``tests/tcl/dve.test`` checks the nodal gains against a Cramer's-rule solution of the case netlist. Nominal ota runs: 0.005 at ff, 1.3 V, 70 C (1.11 before), 0.035 at ff_hot. Row ota_ratio_agreement: worst 0.055179 (ff_hot temp=70 vdd=1.6 sample 1).
    * - C3
      - Change to the plan: the output is the dominant pole of the DVE stage, with a 4 pF MIM on each output inside the core; the replica MIM stays so that the DVE crossover stays under the error amplifier pole.
      - high
