@@ -190,6 +190,19 @@ proc remember {name} {
     }
 }
 
+# the first attempt whose run passes the operating-point check, as {1 text}, else {0 last-output}
+proc attempt {header body control name attempts} {
+    global folder
+    set text {}
+    foreach extra $attempts {
+        if {[catch {spice::run $folder [deck $header $body $control $extra] -name $name} text] == 0 && [plausible $text]} {
+            remember $name
+            return [list 1 $text]
+        }
+    }
+    return [list 0 $text]
+}
+
 proc simulate {header body control name} {
     global folder nodeset
     set control [linsert $control 1 {*}[checked_op $name]]
@@ -198,30 +211,26 @@ proc simulate {header body control name} {
     if {[llength $nodeset]} {
         set attempts [list {} $nodeset [list $source] [concat $nodeset [list $source]]]
     }
-    foreach extra $attempts {
-        if {[catch {spice::run $folder [deck $header $body $control $extra] -name $name} text] == 0 && [plausible $text]} {
-            remember $name
-            return $text
-        }
+    lassign [attempt $header $body $control $name $attempts] found text
+    if {$found} {
+        return $text
     }
 
     # a mismatch sample can send the kit's behavioural poly resistors to overflow in the first
     # iterations whatever the stepping. the same circuit without mismatch then lends its node
     # voltages as a nodeset, once
-    set nominal [regsub -line {^\.param MC_MM_SWITCH=1$} [slurp $header] {.param MC_MM_SWITCH=0}]
-    if {$nominal ne [slurp $header]} {
+    set original [slurp $header]
+    set nominal [regsub -line {^\.param MC_MM_SWITCH=1$} $original {.param MC_MM_SWITCH=0}]
+    if {$nominal ne $original} {
         set path [file join $folder nominal_header.spice]
         set channel [open $path w]
         puts $channel $nominal
         close $channel
         set probe [list .control {*}[checked_op nominal_$name] .endc]
-        if {[catch {spice::run $folder [deck $path $body $probe] -name nominal_$name} probed] == 0 && [plausible $probed]} {
-            remember nominal_$name
-            foreach extra [list $nodeset [concat $nodeset [list $source]]] {
-                if {[catch {spice::run $folder [deck $header $body $control $extra] -name $name} text] == 0 && [plausible $text]} {
-                    remember $name
-                    return $text
-                }
+        if {[lindex [attempt $path $body $probe nominal_$name [list {}]] 0]} {
+            lassign [attempt $header $body $control $name [list $nodeset [concat $nodeset [list $source]]]] found text
+            if {$found} {
+                return $text
             }
         }
     }
