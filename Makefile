@@ -6,7 +6,7 @@ BENCH ?= channel
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: main test tcl-test signoff layout layout_png hand review review-crossings review-endcodes clean
+.PHONY: main test tcl-test signoff layout layout_png hand review review-crossings review-endcodes model-records datasheet clean
 
 # the channel at the typical corner, with the trim search, printing its figures
 main:
@@ -59,6 +59,19 @@ review-crossings:
 
 review-endcodes:
 	tclsh scripts/review_held.tcl endcodes
+
+# thd and long noise records on the real-number model, typical corner
+model-records:
+	python3 scripts/model_records.py --corner tt
+
+# datasheet table and plots from the last sign-off run; matplotlib goes into a venv of its own
+datasheet: build/venv/bin/python
+	tclsh scripts/datasheet_table.tcl
+	build/venv/bin/python scripts/datasheet_plots.py
+
+build/venv/bin/python:
+	python3 -m venv --system-site-packages build/venv
+	build/venv/bin/python -m pip install --quiet matplotlib
 
 clean:
 	rm -rf build spec

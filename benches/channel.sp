@@ -17,6 +17,7 @@ cln outn 0 1p
 .control
 ac dec 40 1e-4 1e7
 let gain = db(v(outp)-v(outn))
+wrdata channel_gain.dat gain
 meas ac gain_db find gain at=1e3
 let edge = gain_db - 3
 meas ac f_hp_hz when gain=edge rise=1

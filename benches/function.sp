@@ -5,10 +5,12 @@ Ulura channel from power-up: an ecg-band tone under the 50 hz common-mode tone
 .param tone=0.5m
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
-* electrodes: 2 mvpp differential at 20 hz, 100 mvpp common at 50 hz
+* electrodes: 2 mvpp differential at 20 hz, 100 mvpp common at 50 hz. the tone starts from zero
+* at 10 ms, after the settle switches open, because a tone already running when they open
+* leaves a high-pass transient as large as itself inside the window
 vcm cm 0 dc 0 sin(0 50m 50)
-vsp sp cm dc 0 ac 0.5 sin(0 {tone} 20)
-vsn sn cm dc 0 ac -0.5 sin(0 {-tone} 20)
+vsp sp cm dc 0 ac 0.5 sin(0 {tone} 20 10m)
+vsn sn cm dc 0 ac -0.5 sin(0 {-tone} 20 10m)
 rsp sp inp 20k
 rsn sn inn 20k
 xch vdd 0 inp inn outp outn trim3 trim2 trim1 trim0 ulura_channel
@@ -20,8 +22,10 @@ cln outn 0 1p
 * common-mode tone drop out of the difference. single-bin fourier terms over five 20 hz periods
 .option method=gear
 .control
+ac lin 1 1k 1k
+let ac_db = db(v(outp)-v(outn))
 ac lin 1 20 20
-let ac_gain_db = db(v(outp)-v(outn))
+let ac_db = db(v(outp)-v(outn))
 save sp sn outp outn xch.gp xch.gn xch.vcm
 tran 20u 270m uic
 linearize v(sp) v(sn) v(outp) v(outn) v(xch.gp) v(xch.gn)
@@ -49,8 +53,9 @@ meas tran out_sin integ os from=20m to=270m
 meas tran out_cos integ oc from=20m to=270m
 let gain_db = 20*log10(sqrt(out_sin^2+out_cos^2)/sqrt(in_sin^2+in_cos^2))
 print gain_db
-let ac_gain_db = ac1.ac_gain_db
+let ac_gain_db = ac1.ac_db
+let tone_ac_gain_db = ac2.ac_db
 let gain_error_db = abs(ac_gain_db-gain_db)
-print ac_gain_db gain_error_db
+print tone_ac_gain_db ac_gain_db gain_error_db
 .endc
 .end

@@ -16,6 +16,8 @@ cln outn 0 1p
 
 .control
 noise v(outp,outn) vs dec 20 1 5k 1
+setplot noise1
+wrdata noise_density.dat inoise_spectrum
 setplot noise2
 let noise_uvrms = inoise_total*1e6
 print noise_uvrms

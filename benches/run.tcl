@@ -9,6 +9,7 @@ source [file join $root tcl trim.tcl]
 source [file join $root tcl spice.tcl]
 source [file join $root tcl loop.tcl]
 source [file join $root tcl swing.tcl]
+source [file join $root tcl model.tcl]
 
 set bench [lindex $argv 0]
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
@@ -104,8 +105,8 @@ proc split_deck {path} {
         }
         if {$inside} {
             lappend control $line
-        } elseif {$word eq ".include" && [lindex $words 1] eq "trim.spice"} {
-            lappend body {*}[split [string trim [slurp [file join [file dirname $path] trim.spice]]] \n]
+        } elseif {$word eq ".include" && [lindex $words 1] ne "hand.spice"} {
+            lappend body {*}[split [string trim [slurp [file join [file dirname $path] [lindex $words 1]]]] \n]
         } elseif {$word ni {.include .end}} {
             lappend body $line
         }
@@ -300,9 +301,13 @@ proc figures {text} {
     return $found
 }
 proc final {code} {
-    global body control header runs
+    global body control header runs folder
     incr runs
-    return [simulate $header [with_code $body $code] $control final$runs.sp]
+    set text [simulate $header [with_code $body $code] $control final$runs.sp]
+    set channel [open [file join $folder final$runs.out] w]
+    puts $channel $text
+    close $channel
+    return $text
 }
 
 # the largest device contributions to the input-referred noise, in uVrms
@@ -326,12 +331,22 @@ puts "untrimmed_ratio = [dict get $trim untrimmed]"
 puts "trimmed_ratio = [dict get $trim ratio]"
 puts "trim_out_of_range = [dict get $trim out_of_range]"
 
-set text [final $code]
-set values [figures $text]
+if {$bench eq "ota"} {
+    # the ratio and the gain come from one run, with the excitation switched off before the
+    # gain is taken, because most of a run's time goes into reading the circuit
+    incr runs
+    set text [simulate $header [concat [with_code $body $code] $excitation] \
+        [concat [lrange $measure_control 0 end-1] [list "alter idveexcite acmag=0"] [lrange $control 1 end]] \
+        final$runs.sp]
+    set values [figures $text]
+    set held [dve::measure $elements [dve::parse $text] $roles]
+} else {
+    set text [final $code]
+    set values [figures $text]
+}
 if {$bench eq "ota"} {
     set gain [dict get $values gain_real]
     set untrimmed [dict get [figures [final 8]] gain_real]
-    set held [measure_at $header $code]
     set implied [dve::implied_ratio $held $gain]
     puts "gain_db = [expr {20*log10(abs($gain))}]"
     puts "gain_sign = [expr {$gain > 0 ? 1 : -1}]"
@@ -353,6 +368,31 @@ if {$bench eq "swing"} {
     dict for {name value} [swing::figures [swing::parse $text]] {
         puts "$name = $value"
     }
+}
+if {$bench eq "model"} {
+    # the output sweeps of the swing bench, on 0.1 V steps, give the transfer. its input
+    # sweep is left out
+    lassign [split_deck [file join $root benches swing.sp]] sweep_body sweep_control
+    set sweep_control [lmap line $sweep_control {
+        regsub {^let step = .*$} [regsub {^set sweeps = .*$} $line {set sweeps = ( 1 -1 )}] {let step = 0.1}
+    }]
+    incr runs
+    set sweep [swing::parse [simulate $header [with_code $sweep_body $code] $sweep_control sweep$runs.sp] output]
+    if {[dict get $values a0] <= 0} {
+        error "run.tcl: the amplifier gain is inverted at code $code ([dict get $values a0])"
+    }
+    set params [file join $folder model.params]
+    model::write $params "ulura channel model parameters at code $code, written by benches/run.tcl" \
+        $values [model::transfer [dict get $sweep output]]
+    set sources [list [file join $root model ulura_channel.sv] [file join $root model measure.sv]]
+    set result [model::run $folder $sources $params +frequency=1000]
+    set checks [model::check $folder [list [file join $root model ulura_channel.sv] \
+        [file join $root tests model ulura_channel_tb.sv]] $params]
+    puts "testbench_checks = $checks"
+    dict for {name value} $result {
+        puts "$name = $value"
+    }
+    puts "gain_error_db = [expr {abs([dict get $result gain_db] - [dict get $values channel_gain_db])}]"
 }
 if {$bench eq "loop"} {
     set margins {}

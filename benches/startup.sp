@@ -2,8 +2,9 @@ Ulura channel start-up after a fast and a slow supply ramp
 .include hand.spice
 .param code=8
 .include trim.spice
-* a 1 us ramp, 4 ms on, 1 ms off, then a 1 ms ramp
-vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd} 4m {vdd} 4.01m 0 5m 0 6m {vdd})
+* a 1 us ramp, 3 ms on, 1 ms off, then a 1 ms ramp. each window opens 0.5 ms after the
+* settle switches of its ramp
+vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd} 3m {vdd} 3.01m 0 4m 0 5m {vdd})
 
 * electrodes and load
 rsp 0 inp 20k
@@ -19,38 +20,38 @@ cln outn 0 1p
 .option method=gear
 .control
 save outp outn xch.vcm xch.xota.repp xch.xota.repn @r.xch.xbias.xrref.rbody[i] @m.xch.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
-tran 0.2u 9m 0 0.2u uic
+tran 0.2u 7.5m 0 0.2u uic
 let iref = abs(@r.xch.xbias.xrref.rbody[i])
 let imirror = abs(@m.xch.xbias.xmn1.msky130_fd_pr__nfet_01v8[id])
 let vocm = (v(outp)+v(outn))/2-v(xch.vcm)
 let vod = v(outp)-v(outn)
 let repp = v(xch.xota.repp)-v(outn)
 let repn = v(xch.xota.repn)-v(outp)
-meas tran iref_fast find iref at=3.9m
-meas tran imirror_fast find imirror at=3.9m
-meas tran cm_high_fast max vocm from=3.4m to=3.9m
-meas tran cm_low_fast min vocm from=3.4m to=3.9m
-meas tran dm_high_fast max vod from=3.4m to=3.9m
-meas tran dm_low_fast min vod from=3.4m to=3.9m
-meas tran repp_high_fast max repp from=3.4m to=3.9m
-meas tran repp_low_fast min repp from=3.4m to=3.9m
-meas tran repn_high_fast max repn from=3.4m to=3.9m
-meas tran repn_low_fast min repn from=3.4m to=3.9m
+meas tran iref_fast find iref at=2.9m
+meas tran imirror_fast find imirror at=2.9m
+meas tran cm_high_fast max vocm from=2.4m to=2.9m
+meas tran cm_low_fast min vocm from=2.4m to=2.9m
+meas tran dm_high_fast max vod from=2.4m to=2.9m
+meas tran dm_low_fast min vod from=2.4m to=2.9m
+meas tran repp_high_fast max repp from=2.4m to=2.9m
+meas tran repp_low_fast min repp from=2.4m to=2.9m
+meas tran repn_high_fast max repn from=2.4m to=2.9m
+meas tran repn_low_fast min repn from=2.4m to=2.9m
 let iref_error_pct = 100*abs(iref_fast/imirror_fast-1)
 let vocm_error_mv = 1000*max(abs(cm_high_fast),abs(cm_low_fast))
 let vod_mv = 1000*max(abs(dm_high_fast),abs(dm_low_fast))
 let replica_error_mv = 1000*max(max(abs(repp_high_fast),abs(repp_low_fast)),max(abs(repn_high_fast),abs(repn_low_fast)))
 print iref_error_pct vocm_error_mv vod_mv replica_error_mv
-meas tran iref_slow find iref at=9m
-meas tran imirror_slow find imirror at=9m
-meas tran cm_high_slow max vocm from=8.5m to=9m
-meas tran cm_low_slow min vocm from=8.5m to=9m
-meas tran dm_high_slow max vod from=8.5m to=9m
-meas tran dm_low_slow min vod from=8.5m to=9m
-meas tran repp_high_slow max repp from=8.5m to=9m
-meas tran repp_low_slow min repp from=8.5m to=9m
-meas tran repn_high_slow max repn from=8.5m to=9m
-meas tran repn_low_slow min repn from=8.5m to=9m
+meas tran iref_slow find iref at=7.5m
+meas tran imirror_slow find imirror at=7.5m
+meas tran cm_high_slow max vocm from=7m to=7.5m
+meas tran cm_low_slow min vocm from=7m to=7.5m
+meas tran dm_high_slow max vod from=7m to=7.5m
+meas tran dm_low_slow min vod from=7m to=7.5m
+meas tran repp_high_slow max repp from=7m to=7.5m
+meas tran repp_low_slow min repp from=7m to=7.5m
+meas tran repn_high_slow max repn from=7m to=7.5m
+meas tran repn_low_slow min repn from=7m to=7.5m
 let iref_error_pct = 100*abs(iref_slow/imirror_slow-1)
 let vocm_error_mv = 1000*max(abs(cm_high_slow),abs(cm_low_slow))
 let vod_mv = 1000*max(abs(dm_high_slow),abs(dm_low_slow))

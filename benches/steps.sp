@@ -27,6 +27,7 @@ save outp outn
 tran 0.2u 3.2m 0 0.2u uic
 let outcm = (v(outp)+v(outn))/2
 let outdm = v(outp)-v(outn)
+wrdata steps.dat outcm outdm
 meas tran cm_quiet_max max outcm from=2.1m to=2.5m
 meas tran cm_quiet_min min outcm from=2.1m to=2.5m
 meas tran dm_quiet_max max outdm from=2.1m to=2.5m

@@ -13,7 +13,7 @@ proc swing::Number {word number} {
 }
 
 # point, failed and bias lines, as printed by benches/swing.sp
-proc swing::parse {text} {
+proc swing::parse {text {required {output input}}} {
     variable fields
     set result [dict create output {} input {}]
     set number 0
@@ -53,7 +53,7 @@ proc swing::parse {text} {
             }
         }
     }
-    foreach kind {output input} {
+    foreach kind $required {
         if {![llength [dict get $result $kind]]} {
             error "swing: no $kind points"
         }

@@ -87,6 +87,10 @@ The drawn core alone, from `signoff run signoff/ulura_ota_core.toml` on 2026-12-
 
 The output common mode is 0.4 vdd. The differential output range over which the OTA gain stays at least 70 dB is 0.9 Vpp at tt, 0.5 Vpp at ss_cold, 0.8 Vpp at ff_hot, 0.3 Vpp at ss_cold_rlow and 0.5 Vpp at ff_hot_rhigh (swing bench, 50 mV steps, in the sign-off run above); beyond it the gain falls and the closed-loop gain error grows.
 
+## Model
+
+`model/ulura_channel.sv` is a real-number SystemVerilog model of the channel that reads like its equations: the midband gain Cin / (Cf + (Cin + Cf + Cp) / A), the high-pass pole of the pseudo-resistor and Cf, the low-pass pole from the OTA's transconductance and its loaded output, and the OTA's large-signal transfer. The model bench builds it at each corner from block runs of the same netlists: the input capacitance from the channel's AC currents, the feedback MIM and the pseudo-resistor's bridging capacitance and resistance about its leakage equilibrium, the OTA's open-loop gain after trim, its transconductance into shorted outputs, its load from the open-loop pole, and its gain against differential output from the swing bench's sweep. It writes these to a parameter file, runs the model in Icarus Verilog at 1 kHz, and prints the model's midband gain against the transistor channel's (model_agreement) and its THD at 1 Vpp differential output (thd_model, a stretch row). `tests/model/ulura_channel_tb.sv` is the model's self-checking testbench, and `make model-records` runs the records that are too long for transistors (a THD sweep against amplitude and a 60 s noise record synthesised from the .noise spectrum, an estimate) and writes doc/review/model_records.txt. The datasheet is doc/datasheet.md.
+
 ## Stability
 
 Each loop is shown stable twice at every corner. The loop bench breaks it where one block drives one input (the network into each amplifier input, each error amplifier into its load gates, the CMFB amplifier into its sinks), measures the loop gain by Tian's double injection, unwraps the phase from 1 Hz and checks that the low-frequency loop gain is negative feedback. The steps bench powers the channel up, reads the outputs in a quiet window, and reads the ringing 100 us to 200 us after a 50 mV common-mode step at the electrodes, a 50 mV supply step and a 0.5 mV differential step.
@@ -99,14 +103,15 @@ Each loop is shown stable twice at every corner. The loop bench breaks it where 
 | layout/ | `ota_core.tcl`, the Magic script that draws the OTA core from the kit's device generators |
 | benches/ | plain ngspice decks, one per bench, and `run.tcl`, which runs the trim search, then the deck with the code held, and for the loop bench inserts the loop breaks |
 | tcl/ | the DVE ratio measurement from operating points, the trim search, the loop gain and margin from double injection, the swing figures and the ngspice runner |
-| tests/ | tcltest cases for the measurements and the search, their inputs in tests/cases, and planted faults in tests/faults |
+| tests/ | tcltest cases for the measurements, the search and the model, the model's testbench in tests/model, their inputs in tests/cases, and planted faults in tests/faults |
 | signoff/ | the sign-off configurations (the channel, and the drawn core alone), the locked limits and the pending list |
-| scripts/ | the README table, the design-review runs, and `layout_png.py`, which draws doc/ota_core_layout.png |
-| doc/ | design notes, the design review and recorded review runs |
+| model/ | the real-number SystemVerilog model of the channel and the top that measures it |
+| scripts/ | the README and datasheet tables, the datasheet plots, the model's long records, the design-review runs, and `layout_png.py`, which draws doc/ota_core_layout.png |
+| doc/ | the datasheet and its plots, design notes, the design review and recorded review runs |
 
 ## Running
 
-Required tools: ngspice 45, Tcl 8.6 with tcllib, GNU make, patch, Magic 8.3, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command (which runs KLayout, Magic and netgen for the drawn core). KLayout draws the layout picture. `signoff` is required: only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list.
+Required tools: ngspice 45, Tcl 8.6 with tcllib, GNU make, patch, Magic 8.3, Icarus Verilog 13 (12 cannot read a line into a string), Python 3 with NumPy for the model's long records, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command (which runs KLayout, Magic and netgen for the drawn core). KLayout draws the layout picture. `signoff` is required: only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
@@ -117,6 +122,8 @@ Required tools: ngspice 45, Tcl 8.6 with tcllib, GNU make, patch, Magic 8.3, the
 | `make review CORNER=tt SAMPLES=0` | design-review runs that are longer than CI, written to doc/review |
 | `make review-crossings`, `make review-endcodes` | each block's shortest bench at the supply and temperature crossings, and the trim end codes forced by a planted offset in a copy and held |
 | `make layout_png` | doc/ota_core_layout.png from the GDS |
+| `make datasheet` | the characteristics table of doc/datasheet.md and its plots, from the last sign-off run in build/signoff (the plots install matplotlib into build/venv) |
+| `make model-records` | the model's THD sweep and long noise record at tt, written to doc/review/model_records.txt |
 
 `.ci/run` installs the Debian packages it uses and runs `make test`, which builds the GDS before `signoff run`. Each ngspice run uses one thread.
 

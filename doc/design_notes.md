@@ -113,4 +113,14 @@ In the 30-sample review runs at ss_cold, two samples (9 and 29) found no operati
 In the first sign-off run with the held rows at every corner, two held points at ss, 1.6 V (sample 14 at 0 C, sample 19 at 70 C) printed gains of -72 dB and -29 dB while the same circuit's trim runs read a ratio near zero. Their gain runs had landed on a second dc solution with both outputs near 13 mV and both amplifier inputs near 1.4 V: the input pair is off, and the pseudo-resistors carry nothing across their 1.4 V. The settle switches keep a real power-up out of that state, but an operating point can find it. The check on every operating point in run.tcl now asks the outputs, replica drains, sense node and amplifier inputs to lie between 50 mV and 2 V, and both points then gave 94.9 dB and 91.4 dB. A window of 0.15 V to 1.2 V was tried first, and rejected the operating point of the planted start-up fault too (outputs at 1.30 V), so the fault could no longer run to its failing figure.
 
 ## Transient and AC gain apart at 20 Hz and 70 C
-The function bench's transient gain at 20 Hz reads 40.13 dB at ff_hot against 40.03 dB from AC at the same frequency and 39.90 dB at 1 kHz, with or without the common-mode tone and at 0.1 mV or 0.5 mV of tone. Each pseudo-resistor is two series pairs with a well diode at each midpoint, so near 20 Hz at 70 C its admittance carries a small negative susceptance (its resistance times the well capacitance gives a time constant near 10 ms), which cancels part of Cf and lifts the gain above Cin / Cf. How much depends on the pseudo-resistor's bias, which 20 ms to 270 ms after the settle switches open is not yet the dc equilibrium that the AC analysis takes. At tt and ss_cold, where the pseudo-resistors are far larger, the two agree within 0.01 dB. The pseudo-resistor has not been changed, and the row comparing the two stands in signoff/pending.
+The function bench's transient gain at 20 Hz read 40.11 dB at ff_hot against 40.00 dB from AC at the same frequency and 39.90 dB at 1 kHz (signoff sim, function, ff_hot). Two causes were found and fixed.
+
+The tone ran from power-up, so it was already running when the settle switches opened at about 1.9 ms. Its response then starts from the state the switches left, which adds a high-pass transient as large as the tone itself, decaying with the 0.2 s high-pass time constant across the 20 ms to 270 ms window. The tone now starts from zero at 10 ms, after the switches open, which leaves a transient of f_hp / 20 Hz of the tone (about 3 %). With only this change the transient gain at ff_hot came to 40.03 dB against 40.00 dB from AC at 20 Hz.
+
+The rest was real. Well 1 of each pseudo-resistor sat between its two halves of r, and at 70 C its capacitance to the substrate (about 18 fF from 35 um2 of well with xm1b at l = 20 um) took a share of Cf below about 100 Hz, so the AC gain at 20 Hz was 0.10 dB above the midband gain. Making the dc path of the well 1 leakage low in resistance would move mid1 next to b, but then the drain junction of xm1a alone sets r (0.62 Tohm at ff_hot, for 1.2 Hz), and a low-vt xm1a moves the step to 27 C instead (3 fF at ff and 27 C, hand runs of the pseudo-resistor alone). xm1b is now 4 um long, which shrinks well 1 to 9.4 um2. At ff_hot the 20 Hz gain is then 0.05 dB above midband, the pseudo-resistor is 1.13 Tohm and f_hp is 0.68 Hz (was 0.56 Hz), the input noise at ff_hot_rhigh fell from 4.73 uVrms to 4.62 uVrms, because the well 1 leakage and its shot noise are smaller, and the settle baseline rose from 11.5 mV to 13.6 mV. The function row now compares the transient gain at 20 Hz with the AC gain at 1 kHz, and reads 0.043 dB at ff_hot.
+
+## Model amplifier slewed inside the band
+The first model took the OTA as its static transfer F(x) behind an output resistance A / gm. That limits the output current to gm times the input span of the transfer table, under a nanoampere, so with the typical test parameters the output reached only 0.26 V peak at 20 Hz and the 1 Vpp point of the THD figure could not be found. The model's OTA now drives gm (vid(vod) - x) into its output, where vid(vod) is the input that holds each output on the table, so the table sets the output conductance. The static transfer and the small-signal gain and poles are the same.
+
+## Model time past the simulator's range at ss_cold
+In the first sign-off run with the model's testbench inside the model bench, its high-pass check failed at ss_cold and ss_cold_rlow (-4.04 dB and -4.56 dB at the corner, against -3 dB within 0.5 dB), and passed at the other corners. The pseudo-resistor there puts f_hp near 50 uHz, so the tone at the corner runs for about 10^5 s, and with a time precision of 1 fs Icarus's 64-bit time stops at about 9200 s. The model and its tops now use a precision of 1 ps, which reaches about 10^7 s. Each corner's parameter file then passes all five checks, and tests/cases/model_slow.params (f_hp near 50 uHz) keeps the case.
