@@ -1,4 +1,4 @@
-Ulura channel loop gains by double injection: differential, dve and common-mode loops
+Ulura channel loop gains by double injection: differential, dve and common-mode loops, and the differential loop in the settle state
 .include hand.spice
 .param code=8
 .include trim.spice
@@ -11,6 +11,11 @@ xch vdd 0 inp inn outp outn trim3 trim2 trim1 trim0 ulura_channel
 .nodeset v(outp)={0.4*vdd} v(outn)={0.4*vdd} v(xch.xota.xcmfb.sense)={0.4*vdd} v(xch.xota.repp)={0.4*vdd} v(xch.xota.repn)={0.4*vdd}
 clp outp 0 1p
 cln outn 0 1p
+
+* settle state: the switch gate is held through 1 kohm (a conductance of zero until then) at
+* gate levels from on to off, which spans the band each corner's timer passes on its rise
+ghold xch.xsettle.y1 hold xch.xsettle.y1 hold 0
+vhold hold 0 dc 0
 
 * run.tcl puts a series source vbreak and a shunt source ibreak at each break, and
 * computes the loop gains from the two runs of each. the differential loop is driven
@@ -52,5 +57,28 @@ alter v.xch.xota.vbreak_cmfb acmag=0
 alter i.xch.xota.ibreak_cmfb acmag=1
 ac dec 20 1 1e8
 wrdata loop_cmfb_current.dat v(xch.xota.vcmfb) i(v.xch.xota.vbreak_cmfb)
+alter i.xch.xota.ibreak_cmfb acmag=0
+
+* the differential loop again, with the settle switch gate held at each level
+alter ghold gain=1m
+foreach level 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 1.2
+  alter vhold dc=$level
+  alter v.xch.vbreak_inp acmag=1
+  alter v.xch.vbreak_inn acmag=-1
+  ac dec 20 1 1e8
+  let vd = 0.5*(v(xch.gp)-v(xch.gn))
+  let id = 0.5*(v.xch.vbreak_inp#branch-v.xch.vbreak_inn#branch)
+  wrdata loop_settle_{$level}_voltage.dat vd id
+  alter v.xch.vbreak_inp acmag=0
+  alter v.xch.vbreak_inn acmag=0
+  alter i.xch.ibreak_inp acmag=1
+  alter i.xch.ibreak_inn acmag=-1
+  ac dec 20 1 1e8
+  let vd = 0.5*(v(xch.gp)-v(xch.gn))
+  let id = 0.5*(v.xch.vbreak_inp#branch-v.xch.vbreak_inn#branch)
+  wrdata loop_settle_{$level}_current.dat vd id
+  alter i.xch.ibreak_inp acmag=0
+  alter i.xch.ibreak_inn acmag=0
+end
 .endc
 .end

@@ -396,7 +396,10 @@ if {$bench eq "model"} {
 }
 if {$bench eq "loop"} {
     set margins {}
-    foreach stem {differential dve_p dve_n cmfb} {
+    set levels [lsort -real [lmap path [glob -directory $folder loop_settle_*_voltage.dat] {
+        regsub {^loop_settle_(.*)_voltage\.dat$} [file tail $path] {\1}
+    }]]
+    foreach stem [concat {differential dve_p dve_n cmfb} [lmap level $levels {string cat settle_ $level}]] {
         set voltage [loop::read_table [file join $folder loop_${stem}_voltage.dat] {v i}]
         set current [loop::read_table [file join $folder loop_${stem}_current.dat] {v i}]
         set gains [lmap v1 [dict get $voltage v] i1 [dict get $voltage i] v2 [dict get $current v] i2 [dict get $current i] {
@@ -412,6 +415,14 @@ if {$bench eq "loop"} {
             puts "$prefix$key = [dict get $margins $stem $key]"
         }
     }
+
+    # the settle state: the worst of the gate levels from on to off, and the sign at each
+    set worst [lindex [lsort -real -index 1 [lmap level $levels {
+        list $level [dict get $margins settle_$level pm_deg]
+    }]] 0]
+    puts "settle_pm_deg = [lindex $worst 1]"
+    puts "settle_worst_gate_v = [lindex $worst 0]"
+    puts "settle_sign = [tcl::mathfunc::min {*}[lmap level $levels {dict get $margins settle_$level sign}]]"
 }
 if {$bench eq "noise"} {
     foreach item [contributions $text 8] {

@@ -61,7 +61,7 @@ The plan was reviewed before design work, and later by a second reading of the p
      - A sample whose operating-point formula misreads the conductance can report a ratio of 0.7 while the true ratio is 1.2; the gain rows pass on the magnitude of an inverted gain.
      - high
      - The ota bench simulates the signed dc gain at every condition it measures and converts it into the ratio it implies.
-     - Project rows ``ota_gain_sign``, ``ota_gain_sign_held`` and ``ota_ratio_agreement`` (tolerance 0.5 in the ratio). The comparison caught a real fault: the first formula missed the trim conductance and gave 0.49 where the gain implied 3.0. In the final run the sign is positive at all 450 points; the agreement misses at 27 of 360 held points at 70 C in the ff process (worst 1.50) and is listed in signoff/pending.
+     - Project rows ``ota_gain_sign``, ``ota_gain_sign_held`` and ``ota_ratio_agreement`` (tolerance 0.5 in the ratio). The comparison caught a real fault: the first formula missed the trim conductance and gave 0.49 where the gain implied 3.0. In the final run the sign is positive at every point; the remaining disagreement at 70 C in the ff process was traced to the error amplifier's tail (R3 below), and the agreement row is met (worst 0.056).
    * - R2
      - The n-well to substrate leakage at the pseudo-resistor midpoint was missing from the simulation, and at 70 C it raises the high-pass corner above 1 Hz.
      - high
@@ -82,17 +82,17 @@ The plan was reviewed before design work, and later by a second reading of the p
      - At ss_cold the output common mode oscillated between 0.44 V and 0.545 V from 2 ms on while the loop bench printed 47 degrees for the CMFB loop; at tt and ff_hot a common-mode step rang for over 20 us.
      - high
      - Each DVE loop's positive path through the output won over its negative path through the replica drain above a few hundred kHz, because the output carried less than N times the replica capacitance. Each output now carries a 4 pF MIM inside the core, so the output is the slow node (change C3).
-     - The steps bench reads the output common mode in a quiet window and the ringing 100 us to 200 us after a common-mode, a supply and a differential step, as project rows at every corner. On the first-cut core it reads 136 mV of common-mode oscillation at ss_cold; on the present core quiet common mode at most 0.0028 mV (ss_cold_rlow), common-mode ringing at most 0.006 mV (ss_cold_rlow), supply ringing at most 0.0019 mV (ss_cold_rlow), differential ringing at most 0.03211 mV (ff_hot), overshoot at most 0.11221 % (ff_hot).
+     - The steps bench reads the output common mode in a quiet window and the ringing 100 us to 200 us after a common-mode, a supply and a differential step, as project rows at every corner. On the first-cut core it reads 136 mV of common-mode oscillation at ss_cold; on the present core quiet common mode at most 0.0008 mV (ss_cold_rlow), common-mode ringing at most 0.0017 mV (ss_cold_rlow), supply ringing at most 0.0005 mV (ss_cold), differential ringing at most 0.03345 mV (ff_hot), overshoot at most 0.11939 % (ff_hot).
    * - DR11
      - The loop bench read the margin as 180 degrees less a wrapped phase, took the DVE return through the replica drain alone, and split the CMFB loop at the sense node, which four elements drive.
      - high
      - Each loop is broken where one block drives one input (the amplifier inputs, each error amplifier output, the CMFB amplifier output) and measured by Tian's double injection; the phase is unwrapped from 1 Hz, and a loop gain that is negative and above unity there gets no margin.
-     - ``tests/tcl/loop.test``: a two-pole loop of known margin (51.8 degrees), a loop whose phase passes -180 degrees twice (51.7), one at -235 degrees at its crossing (reads -55, fails), a latching loop with a right-half-plane pole (fails), the worst of three crossings in both orders, and the double injection against the return ratio of a bilateral ngspice circuit. Rows loop_sign, dve_loop_sign and cmfb_loop_sign. Margins in the final run: channel 91.08 deg (ss_cold), DVE 58.625 deg (ss_cold_rlow), CMFB 46.37 deg (ss_cold_rlow), each the worst of the five corners.
+     - ``tests/tcl/loop.test``: a two-pole loop of known margin (51.8 degrees), a loop whose phase passes -180 degrees twice (51.7), one at -235 degrees at its crossing (reads -55, fails), a latching loop with a right-half-plane pole (fails), the worst of three crossings in both orders, and the double injection against the return ratio of a bilateral ngspice circuit. Rows loop_sign, dve_loop_sign and cmfb_loop_sign. Margins in the final run: channel 91.08 deg (ss_cold), DVE 58.63 deg (ss_cold_rlow), CMFB 46.35 deg (ss_cold_rlow), each the worst of the five corners.
    * - DR12
      - With the code held, the gain fell to 62.6 dB at ff, 1.3 V and 70 C and inverted at ss, 1.6 V and 0 C with the passives low.
      - high
      - The folding node is about 70 mV lower (cascode bias device 1 um wide instead of 0.5 um), so the output cascodes keep their headroom at 1.3 V and 70 C, which narrows the held ratio, and the trim search reads the error amplifier with its tail free (R3 below), which changed the codes it chooses. The three widths tried are recorded in doc/design_notes.md.
-     - Project rows ota_gain_held (every corner, 30 samples, both supply and temperature extremes), ota_gain_crossed and the sign rows at the crossing corners. In the final run the held gain is at least 73.291 dB (ff_hot_rhigh temp=70 vdd=1.6 sample 7) over 600 held points, and the held ratio at most 0.34347 (ff_hot temp=0 vdd=1.6 sample 29).
+     - Project rows ota_gain_held (every corner, 30 samples, both supply and temperature extremes), ota_gain_crossed and the sign rows at the crossing corners. In the final run the held gain is at least 73.249 dB (ff_hot_rhigh temp=70 vdd=1.6 sample 7) over 600 held points, and the held ratio at most 0.34332 (ff_hot temp=0 vdd=1.6 sample 29).
    * - DR13
      - The reference resistor was res_xhigh_po, whose temperature coefficient ngspice drops.
      - medium
@@ -102,12 +102,12 @@ The plan was reviewed before design work, and later by a second reading of the p
      - An output 0.25 V below its common mode forward-biased the settle switch junction at the amplifier input, and asymmetric swings built a baseline offset on Cf.
      - medium
      - Each settle switch is a T-switch of two PMOS sharing a well on their middle node, which an NMOS clamp holds at vcm while the switch is off (change C4).
-     - The settle_swing bench at ff_hot, four 1 Vpp QRS-like complexes: the baseline shift went from -33.0 mV to -10.9 mV; with ideal switches the deck gives -9.5 mV, so the rest comes from the pseudo-resistors. Row settle_baseline (at most 20 mV): 11.455 mV (ff_hot).
+     - The settle_swing bench at ff_hot, four 1 Vpp QRS-like complexes: the baseline shift went from -33.0 mV to -10.9 mV; with ideal switches the deck gives -9.5 mV, so the rest comes from the pseudo-resistors. Row settle_baseline (at most 20 mV): 13.559 mV (ff_hot) in the final run, after the pseudo-resistor change of DR15 (11.455 mV before).
    * - DR15
      - The function row at ff_hot included the drift after the settle switches opened.
      - medium
-     - The function bench runs the same power-up twice, with and without the tone, and transforms the difference; it also runs an AC analysis at the tone frequency.
-     - Figure function.gain_error_db: 0.004 dB at tt (function bench). In the final run 0.1052 dB (ff_hot); the two 70 C corners miss (signoff/pending).
+     - The function bench runs the same power-up twice, with and without the tone, and transforms the difference. The tone now starts from zero at 10 ms, after the switches open, because a tone already running when they opened added a high-pass transient as large as itself. The rest of the gap at 70 C was real: the well of each pseudo-resistor's middle device took a share of Cf below 100 Hz, and that device is now 4 um long instead of 20 um, which shrinks the well from 35 um2 to 9.4 um2 (doc/design_notes.md). The bench compares the transient gain at 20 Hz with the AC midband gain at 1 kHz.
+     - Row function_against_ac (at most 0.05 dB) at every corner. In the final run 0.0428 dB (ff_hot), 0.0055 dB at the least; 0.1052 dB at ff_hot before the two fixes.
    * - DR16
      - The start-up rows read the common mode at one instant and bounded neither the differential output nor the replica drains.
      - medium
@@ -117,12 +117,12 @@ The plan was reviewed before design work, and later by a second reading of the p
      - The full-gain output swing was about 0.66 Vpp differential at tt, against the 1 Vpp planned.
      - medium
      - The swing bench states, at every corner, the differential output range and the input common-mode range over which the open-loop gain stays at 70 dB, from an open-loop copy of the amplifier held by a bench servo.
-     - Final run (full_gain_swing, 50 mV steps): 0.9 Vpp at tt, 0.5 at ss_cold, 0.8 at ff_hot, 0.3 at ss_cold_rlow and 0.5 at ff_hot_rhigh, with 90.3, 87.6, 82.4, 83.9 and 80.5 dB at zero output; the 1 Vpp of the THD stretch row is not reached at full gain.
+     - Final run (full_gain_swing, 50 mV steps): 0.9 Vpp at tt, 0.5 at ss_cold, 0.8 at ff_hot, 0.3 at ss_cold_rlow and 0.5 at ff_hot_rhigh, with 90.3, 87.6, 82.4, 83.9 and 80.5 dB at zero output; the same sweeps give the model its transfer; the 1 Vpp of the THD stretch row is not reached at full gain.
    * - DR18
      - The pseudo-resistor well diodes were smaller than a well that holds their devices.
      - low
      - Each diode carries the area and perimeter of a well drawn around its devices and tap with the kit's 0.18 um enclosure.
-     - The highpass row at ff_hot: 0.84 Hz before, 0.57 Hz after (with the T-switch). Final run: 0.55843 Hz (ff_hot).
+     - The highpass row at ff_hot: 0.84 Hz before, 0.57 Hz after (with the T-switch). Final run, with the shorter middle device of DR15: 0.67997 Hz (ff_hot).
    * - DR5
      - The PMOS pairs could run out of headroom at ss_cold, and the error amplifiers stop above an output of about 0.65 V.
      - high
@@ -166,8 +166,8 @@ The plan was reviewed before design work, and later by a second reading of the p
    * - P2
      - Review of the changed plan: with the settle switches on, the T-switch doubles the switch resistance and the differential loop margin falls to 38.5 degrees at ss_cold, passing about 30 degrees while the switches turn off.
      - low
-     - None yet. The loop stays stable through the 1.5 ms to 1.9 ms of settling, and no row judges the settle state; listed in signoff/pending.
-     - The reviewer's hand runs (Tian's method with the switch gate from a bench source).
+     - The loop bench holds the switch gate through 1 kohm at 19 levels from 0 V to 1.2 V and takes the differential loop by Tian's method at each. The low-margin band comes from the pole and zero that the switch resistance puts into the feedback factor, a hundred times apart, and sits at a gate near 0.1 V at ss_cold, 0.4 V at tt and 0.65 V at ff_hot; by analysis it is set by the ratio of Cin to Cf, not by the switch size. The gate crosses it in tens of microseconds at most (a hand run of the startup bench with the gate probed: 0.05 V to 0.6 V in 36 us at ss_cold and 42 us at ff_hot), against a ring decay of a few microseconds. Rows settle_phase_margin (at least 20 degrees, a clearly damped loop for that state; the 55 degrees of the signal path are judged with the switches off) and settle_loop_sign.
+     - Final run: worst frozen margin 29.04 deg (ff_hot_rhigh, gate 0.65 V), 29.10 to 29.70 deg at the other corners, negative feedback at every level. The reviewer's hand runs had found about 30 degrees.
    * - P3
      - Review of the changed plan: the low-pass corner is 23 kHz at ss_cold and 29 kHz at ff_hot, not about 45 kHz.
      - low

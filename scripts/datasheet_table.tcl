@@ -57,7 +57,7 @@ proc rows {paths} {
 set shown {
     ota_gain core ota_gain_untrimmed core ota_gain_held core under_cancel core
     midband_gain channel highpass_corner channel lowpass_corner channel input_noise channel
-    cmrr_50hz channel phase_margin channel dve_loop_margin channel cmfb_loop_margin channel
+    cmrr_50hz channel phase_margin channel dve_loop_margin channel cmfb_loop_margin channel settle_phase_margin channel
     power channel bias_startup channel startup_common_mode channel function channel
     differential_overshoot channel settle_baseline channel tail_headroom channel
     full_gain_swing core model_midband model model_agreement model thd_model model
