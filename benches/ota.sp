@@ -16,6 +16,8 @@ cln outn 0 1p
 
 * the amplifier's own pins are probed, so the feedback network drops out of the ratio
 .control
+let vocm_error_mv = 1000*abs((op1.v(outp)+op1.v(outn))/2-op1.v(xch.vcm))
+print vocm_error_mv
 ac lin 1 1e-3 1e-3
 let gain = (v(outn)-v(outp))/(v(xch.gp)-v(xch.gn))
 let gain_real = real(gain)

@@ -359,6 +359,7 @@ if {$bench eq "ota"} {
     puts "ratio_error = [expr {abs($implied - [dict get $held c])}]"
     puts "predicted_gain_db = [dict get $held gain_db]"
     puts "dve_x = [dict get $held x]"
+    puts "vocm_error_mv = [dict get $values vocm_error_mv]"
 } else {
     dict for {name value} $values {
         puts "$name = $value"

@@ -60,7 +60,7 @@ set shown {
     cmrr_50hz channel phase_margin channel dve_loop_margin channel cmfb_loop_margin channel settle_phase_margin channel
     power channel bias_startup channel startup_common_mode channel function channel
     differential_overshoot channel settle_baseline channel tail_headroom channel
-    full_gain_swing core model_midband model model_agreement model thd_model model
+    output_common_mode_spread channel full_gain_swing core model_midband model model_agreement model thd_model model
 }
 set sources {core "extracted core" channel "channel, extracted core" model "model"}
 

@@ -67,6 +67,7 @@ From `signoff run signoff/ulura.toml` on 2026-12-22: the OTA core extracted from
 | differential baseline left by four 1 Vpp asymmetric complexes with the settle switches open | at most 20 | 13.559 | mV | ff_hot | 13.559 | 13.559 | met on the schematic |
 | midband gain of the real-number model built from the block runs | at least 39.5, at most 40.5 | 39.882 | dB | ff_hot_rhigh | 39.882 | 39.957 | met on the schematic |
 | transient gain of the whole channel at 20 Hz against its AC midband gain at 1 kHz, same corner and code | at most 0.05 | 0.042827 | dB | ff_hot | 0.0054819 | 0.042827 | met on the schematic |
+| output common mode against its reference after trim, over the mismatch samples, reported | no limit | 25.284 | mV | tt sample 1 | 0.42948 | 82.035 | measured on the schematic (stretch) |
 | differential output range around zero over which the OTA gain stays at least 70 dB, in 50 mV steps, reported | no limit | 0.9 | V | tt | 0.3 | 0.9 | measured on the schematic (stretch) |
 | lowest input common mode at which the OTA gain is still 70 dB, within 150 mV of vcm, reported | no limit | 0.45014 | V | tt | 0.37011 | 0.49053 | measured on the schematic (stretch) |
 | highest input common mode at which the OTA gain is still 70 dB, within 150 mV of vcm, reported | no limit | 0.75014 | V | tt | 0.57011 | 0.79053 | measured on the schematic (stretch) |

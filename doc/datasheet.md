@@ -73,6 +73,7 @@ From `signoff run signoff/ulura.toml` on 2026-12-22. Min and max are over every 
 | overshoot of the differential output after the 0.5 mV step, which a 55 degree margin keeps near 10 % | 0.00183 | 0.009324 | 0.1194 | at most 10 | % | 5 | channel, extracted core |
 | differential baseline left by four 1 Vpp asymmetric complexes with the settle switches open | 13.56 | - | 13.56 | at most 20 | mV | 1 | channel, extracted core |
 | drop across the input pair's tail source at the peak of the 100 mVpp common-mode tone | 0.149 | 0.4052 | 0.6355 | at least 0.08 | V | 5 | channel, extracted core |
+| output common mode against its reference after trim, over the mismatch samples, reported | 0.4295 | 16.62 | 82.04 | reported | mV | 90 | channel, extracted core |
 | differential output range around zero over which the OTA gain stays at least 70 dB, in 50 mV steps, reported | 0.3 | 0.9 | 0.9 | reported | V | 5 | extracted core |
 | midband gain of the real-number model built from the block runs | 39.88 | 39.96 | 39.96 | at least 39.5, at most 40.5 | dB | 5 | model |
 | midband gain of the real-number model against the transistors | 0.0004924 | 0.005119 | 0.005215 | at most 0.2 | dB | 5 | model |
@@ -97,7 +98,7 @@ The plots are drawn by `scripts/datasheet_plots.py` (`make datasheet`) from the 
 
 ## Output swing
 
-The OTA gain stays at least 70 dB over a differential output range of 0.9 Vpp at tt, 0.5 Vpp at ss_cold, 0.8 Vpp at ff_hot, 0.3 Vpp at ss_cold_rlow and 0.5 Vpp at ff_hot_rhigh (swing bench, 50 mV steps). Each output swings down toward its folding node, which sits near 0.36 V, so the range is narrowest at 1.3 V and 0 C. Beyond it the open-loop gain falls, and with it the closed-loop accuracy. The THD at 1 Vpp differential output, taken on the model with the OTA's transfer from the same sweep, is given in the characteristics above. It misses the -60 dB stretch row at every corner, because 1 Vpp lies beyond the range where the gain holds.
+The OTA gain stays at least 70 dB over a differential output range of 0.9 Vpp at tt, 0.5 Vpp at ss_cold, 0.8 Vpp at ff_hot, 0.3 Vpp at ss_cold_rlow and 0.5 Vpp at ff_hot_rhigh (swing bench, 50 mV steps). Each output swings down toward its folding node, which sits near 0.36 V, so the range is narrowest at 1.3 V and 0 C. These ranges are for the nominal circuit. Over mismatch the output common mode moves from its reference by up to 82 mV (ff_hot), and that shift was not swept. Beyond it the open-loop gain falls, and with it the closed-loop accuracy. The THD at 1 Vpp differential output, taken on the model with the OTA's transfer from the same sweep, is given in the characteristics above. It misses the -60 dB stretch row at every corner, because 1 Vpp lies beyond the range where the gain holds.
 
 ## Trim
 
@@ -129,5 +130,6 @@ A trim was added, because pair mismatch collapses the gain enhancement. The publ
 |---|---|---|
 | OTA open-loop gain of at least 85 dB after trim (stretch) | 80.28 dB worst (ff_hot, sample 1), 90.59 dB best, over 90 runs | the trim aims below c = 0.5 to keep the sign positive over temperature, which leaves the gain near 80 dB at ff_hot |
 | THD of at most -60 dB at 1 Vpp differential output, on the model (stretch) | -54.37 dB at tt, -22.73 dB at ss_cold_rlow | 1 Vpp lies beyond the output range at which the OTA gain holds 70 dB |
+| Output common mode within 50 mV of its reference over the mismatch samples (the startup row's bound, which holds on the nominal circuit; reported) | 48.6 mV at tt, 57.2 mV at ss_cold, 82.0 mV at ff_hot | the CMFB's transconductance is its 1 uA sink current over n VT, so absorbing the legs' current mismatch takes tens of millivolts at the sense node |
 
 The project's open items stand in signoff/pending, with their reasons.
