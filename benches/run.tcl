@@ -340,11 +340,6 @@ if {$bench eq "ota"} {
         final$runs.sp]
     set values [figures $text]
     set held [dve::measure $elements [dve::parse $text] $roles]
-} else {
-    set text [final $code]
-    set values [figures $text]
-}
-if {$bench eq "ota"} {
     set gain [dict get $values gain_real]
     set untrimmed [dict get [figures [final 8]] gain_real]
     set implied [dve::implied_ratio $held $gain]
@@ -361,6 +356,8 @@ if {$bench eq "ota"} {
     puts "dve_x = [dict get $held x]"
     puts "vocm_error_mv = [dict get $values vocm_error_mv]"
 } else {
+    set text [final $code]
+    set values [figures $text]
     dict for {name value} $values {
         puts "$name = $value"
     }
@@ -374,9 +371,15 @@ if {$bench eq "model"} {
     # the output sweeps of the swing bench, on 0.1 V steps, give the transfer. its input
     # sweep is left out
     lassign [split_deck [file join $root benches swing.sp]] sweep_body sweep_control
+    set edits 0
     set sweep_control [lmap line $sweep_control {
-        regsub {^let step = .*$} [regsub {^set sweeps = .*$} $line {set sweeps = ( 1 -1 )}] {let step = 0.1}
+        incr edits [regsub {^set sweeps = .*$} $line {set sweeps = ( 1 -1 )} line]
+        incr edits [regsub {^let step = .*$} $line {let step = 0.1} line]
+        set line
     }]
+    if {$edits != 2} {
+        error "run.tcl: swing.sp should hold one 'set sweeps' and one 'let step' line, $edits were changed"
+    }
     incr runs
     set sweep [swing::parse [simulate $header [with_code $sweep_body $code] $sweep_control sweep$runs.sp] output]
     if {[dict get $values a0] <= 0} {

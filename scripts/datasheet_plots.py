@@ -2,7 +2,6 @@
 # (build/signoff/ulura/spec by default). Run by `make datasheet`; the PNG files it
 # writes are committed beside the datasheet.
 import glob
-import math
 import os
 import re
 import sys
@@ -11,6 +10,8 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+import wrdata  # noqa: E402
 
 MAIN_CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -28,25 +29,10 @@ def folder(spec, bench, corner):
 
 
 def table(path, columns):
-    # wrdata writes each vector as a pair of columns, its scale and its values
-    if not os.path.isfile(path):
-        fail(f"no data file {path}")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            try:
-                values = [float(word) for word in words]
-            except ValueError:
-                fail(f"{path} line {number}: not a number in '{line.strip()}'")
-            if len(values) != 2 * columns or not all(math.isfinite(value) for value in values):
-                fail(f"{path} line {number}: expected {2 * columns} finite numbers")
-            rows.append([values[0]] + values[1::2])
-    if not rows:
-        fail(f"{path} holds no rows")
-    return [list(column) for column in zip(*rows)]
+    try:
+        return wrdata.read(path, columns)
+    except ValueError as error:
+        fail(str(error))
 
 
 def figures(path):

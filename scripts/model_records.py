@@ -11,6 +11,8 @@ import time
 
 import numpy as np
 
+import wrdata
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 TONE_HZ = 1000.0
@@ -46,27 +48,18 @@ def finite(name, value):
 def read_density(path):
     if not os.path.isfile(path):
         fail(f"no noise density file {path}")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            try:
-                values = [float(word) for word in words]
-            except ValueError:
-                fail(f"{path} line {number}: not a number in '{line.strip()}'")
-            if len(values) != 2 or not all(math.isfinite(value) for value in values):
-                fail(f"{path} line {number}: expected two finite numbers, frequency and density")
-            if values[0] <= 0.0 or values[1] <= 0.0:
-                fail(f"{path} line {number}: frequency and density must be positive")
-            if rows and values[0] <= rows[-1][0]:
-                fail(f"{path} line {number}: frequency not increasing")
-            rows.append(values)
-    if len(rows) < 2:
-        fail(f"{path} holds {len(rows)} rows, at least 2 needed")
-    frequency, density = np.array(rows).T
-    return frequency, density
+    try:
+        frequency, density = wrdata.read(path, 1)
+    except ValueError as error:
+        fail(str(error))
+    if len(frequency) < 2:
+        fail(f"{path} holds {len(frequency)} rows, at least 2 needed")
+    for point, (hertz, value) in enumerate(zip(frequency, density), 1):
+        if hertz <= 0.0 or value <= 0.0:
+            fail(f"{path} point {point}: frequency and density must be positive")
+        if point > 1 and hertz <= frequency[point - 2]:
+            fail(f"{path} point {point}: frequency not increasing")
+    return np.array(frequency), np.array(density)
 
 
 def density_at(frequency, density, points):
@@ -356,7 +349,7 @@ def self_test():
     # garbled density files are refused
     with tempfile.TemporaryDirectory() as folder:
         for text, message in (("1 1e-6\n10 1e-6x\n", "line 2: not a number"),
-                              ("10 1e-6\n1 1e-6\n", "line 2: frequency not increasing"),
+                              ("10 1e-6\n1 1e-6\n", "point 2: frequency not increasing"),
                               ("1 1e-6\n", "at least 2 needed")):
             path = os.path.join(folder, "density.dat")
             with open(path, "w") as handle:
