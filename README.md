@@ -97,7 +97,7 @@ The output common mode is 0.4 vdd. The differential output range over which the 
 
 ## Stability
 
-Each loop is shown stable twice at every corner. The loop bench breaks it where one block drives one input (the network into each amplifier input, each error amplifier into its load gates, the CMFB amplifier into its sinks), measures the loop gain by Tian's double injection, unwraps the phase from 1 Hz and checks that the low-frequency loop gain is negative feedback. It also holds the settle switch gate at 0.05 V steps from on to off and takes the differential loop at each level, because the switch resistance passes a lag through the loop while the switches open (rows settle_phase_margin and settle_loop_sign; doc/design_notes.md explains the band near 29 degrees). The steps bench powers the channel up, reads the outputs in a quiet window, and reads the ringing 100 us to 200 us after a 50 mV common-mode step at the electrodes, a 50 mV supply step and a 0.5 mV differential step.
+Each loop is shown stable twice at every corner. The loop bench breaks it where one block drives one input (the network into each amplifier input, each error amplifier into its load gates, the CMFB amplifier into its sinks), measures the loop gain by Tian's double injection, unwraps the phase from 1 Hz and checks that the low-frequency loop gain is negative feedback. It also holds the settle switch gate at 0.05 V steps from on to off and takes the differential loop at each level, because the switch resistance passes a lag through the loop while the switches open (rows settle_phase_margin and settle_loop_sign; the band reads 29.0 to 29.7 degrees in the sign-off run above, and doc/design_notes.md explains it). The steps bench powers the channel up, reads the outputs in a quiet window, and reads the ringing 100 us to 200 us after a 50 mV common-mode step at the electrodes, a 50 mV supply step and a 0.5 mV differential step.
 
 ## Files
 

@@ -1,6 +1,6 @@
 # Ulura recording channel
 
-Ulura is one differential recording channel for ECG and EEG electrodes, for a wearable patch SoC on SKY130. The electrode signal is coupled through MIM input capacitors into a single-stage, fully differential OTA with MIM feedback capacitors, so the midband gain is the capacitor ratio of 100 (40 dB). A pair of MOS pseudo-resistors across each feedback capacitor sets the amplifier inputs at DC and places the high-pass corner below 1 Hz. The OTA's output legs are loaded by drain voltage equalization (DVE) mirrors, which cancel most of the output conductance and give the single stage 80 dB to 90 dB of gain with one saturation voltage of headroom to each rail. A 4-bit trim code sets the balance of that cancellation. The channel runs from one supply of 1.3 V to 1.6 V over 0 C to 70 C and draws 32 uW.
+Ulura is one differential recording channel for ECG and EEG electrodes, for a wearable patch SoC on SKY130. The electrode signal is coupled through MIM input capacitors into a single-stage, fully differential OTA with MIM feedback capacitors, so the midband gain is the capacitor ratio of 100 (40 dB). A pair of MOS pseudo-resistors across each feedback capacitor sets the amplifier inputs at DC and places the high-pass corner below 1 Hz. The OTA's output legs are loaded by drain voltage equalization (DVE) mirrors, which cancel most of the output conductance and give the single stage 80 dB to 90 dB of gain after trim (characteristics below) with one saturation voltage of headroom to each rail. A 4-bit trim code sets the balance of that cancellation. The channel runs from one supply of 1.3 V to 1.6 V over 0 C to 70 C and draws 32 uW at tt (characteristics below).
 
 ```
  electrode+ --20k-- inp --||Cin--+-----------------------+--||Cf--+-- outp --> 1 pF
@@ -98,7 +98,7 @@ The plots are drawn by `scripts/datasheet_plots.py` (`make datasheet`) from the 
 
 ## Output swing
 
-The OTA gain stays at least 70 dB over a differential output range of 0.9 Vpp at tt, 0.5 Vpp at ss_cold, 0.8 Vpp at ff_hot, 0.3 Vpp at ss_cold_rlow and 0.5 Vpp at ff_hot_rhigh (swing bench, 50 mV steps). Each output swings down toward its folding node, which sits near 0.36 V, so the range is narrowest at 1.3 V and 0 C. These ranges are for the nominal circuit. Over mismatch the output common mode moves from its reference by up to 82 mV (ff_hot), and that shift was not swept. Beyond it the open-loop gain falls, and with it the closed-loop accuracy. The THD at 1 Vpp differential output, taken on the model with the OTA's transfer from the same sweep, is given in the characteristics above. It misses the -60 dB stretch row at every corner, because 1 Vpp lies beyond the range where the gain holds.
+The OTA gain stays at least 70 dB over a differential output range of 0.9 Vpp at tt, 0.5 Vpp at ss_cold, 0.8 Vpp at ff_hot, 0.3 Vpp at ss_cold_rlow and 0.5 Vpp at ff_hot_rhigh (swing bench, 50 mV steps, in the sign-off run named above). Each output swings down toward its folding node, which sits near 0.36 V, so the range is narrowest at 1.3 V and 0 C. These ranges are for the nominal circuit. Over mismatch the output common mode moves from its reference by up to 82 mV (ff_hot, row output_common_mode_spread of the same run), and that shift was not swept. Beyond it the open-loop gain falls, and with it the closed-loop accuracy. The THD at 1 Vpp differential output, taken on the model with the OTA's transfer from the same sweep, is given in the characteristics above. It misses the -60 dB stretch row at every corner, because 1 Vpp lies beyond the range where the gain holds.
 
 ## Trim
 
@@ -108,19 +108,19 @@ In this project the search is a Tcl binary search that reads c from ngspice oper
 
 ## Start-up and settle
 
-After vdd rises, the bias reference starts through its start-up branch, which then turns off. The settle timer holds a T-switch across each feedback capacitor for about 1.3 ms after the reference starts, so the amplifier inputs reach the output common mode in microseconds instead of the tens of seconds that the pseudo-resistors take. The switches open near 1.5 ms to 1.9 ms after the supply ramp, and the channel is then in its operating state. A power-down of 1 ms re-arms the timer. The startup bench checks this after a 1 us and a 1 ms supply ramp, and the steps bench reads the outputs after power-up and after common-mode, supply and differential steps.
+After vdd rises, the bias reference starts through its start-up branch, which then turns off. The settle timer holds a T-switch across each feedback capacitor for about 1.3 ms after the reference starts, so the amplifier inputs reach the output common mode in microseconds instead of the tens of seconds that the pseudo-resistors take. The switches open near 1.3 ms after a 1 us ramp at ff_hot and 1.8 ms at ss_cold (a hand run of the startup bench with the switch gate probed, outside the sign-off), and the channel is then in its operating state. A power-down of 1 ms re-arms the timer. The startup bench checks this after a 1 us and a 1 ms supply ramp, and the steps bench reads the outputs after power-up and after common-mode, supply and differential steps.
 
-While the switches open, their resistance passes through every value between on and off, and for a while it puts a pole and a zero a hundred times apart into the feedback factor. The differential loop margin then dips to about 29 degrees at every corner (loop bench with the switch gate held at 0.05 V steps; row settle_phase_margin, at least 20 degrees), and the loop stays negative feedback at every level. The gate crosses that band in tens of microseconds at most (it rises from 0.05 V to 0.6 V in 36 us to 42 us), and a ring at 29 degrees near 100 kHz decays in a few microseconds, so the channel leaves the settle state damped. The 55 degree margin of the specification is the signal path's, with the switches off.
+While the switches open, their resistance passes through every value between on and off, and for a while it puts a pole and a zero a hundred times apart into the feedback factor. The differential loop margin then dips to about 29 degrees at every corner (loop bench with the switch gate held at 0.05 V steps, row settle_phase_margin of the sign-off run named above, at least 20 degrees), and the loop stays negative feedback at every level. The gate crosses that band in tens of microseconds at most (it rises from 0.05 V to 0.6 V in 36 us to 42 us in the same hand run), and a ring at 29 degrees near 100 kHz decays in a few microseconds, so the channel leaves the settle state damped. The 55 degree margin of the specification is the signal path's, with the switches off.
 
 ## Changes from the published DVE amplifier
 
 The OTA follows the differential DVE amplifier of Low-Voltage Analog CMOS Architectures and Design Methods (Section 5.4), which in a 0.35 um process reaches 100 dB to 105 dB at a 0.7 V supply (Tables 5.1 and 5.2) with a bulk-driven input pair and an output stage for rail-to-rail operation. Three things were changed for this channel.
 
-The input pair is gate-driven, for noise. At its 6 uA the low-threshold input device has a gate transconductance of 102 uS and a bulk transconductance of 28 uS (a single device of the pair's size at tt and 27 C, ngspice operating point), so a bulk-driven pair would raise the pair's thermal noise voltage by a factor of 3.7. The pair's thermal share of the 4.3 uVrms budget is 1.4 uVrms, which would become 5.2 uVrms on its own, above the 5 uVrms limit. With the gate driven, the input noise is at most 4.62 uVrms (characteristics above).
+The input pair is gate-driven, for noise. At its 6 uA the low-threshold input device has a gate transconductance of 102 uS and a bulk transconductance of 28 uS (a hand operating-point run in ngspice of a single device of the pair's size at tt and 27 C, outside the sign-off), so a bulk-driven pair would raise the pair's thermal noise voltage by a factor of 3.7. In the design's noise budget the pair's thermal share is 1.4 uVrms of 4.3 uVrms, and scaled by 3.7 it would become 5.2 uVrms on its own, above the 5 uVrms limit (scaled from the budget, not simulated). With the gate driven, the input noise is at most 4.62 uVrms (characteristics above).
 
-The input pair is low-threshold, for headroom at 1.3 V. At ss and 0 C a device of the pair's size needs 0.58 V of source-gate voltage at 6 uA as pfet_01v8_lvt and 1.06 V as pfet_01v8 (same operating point). With the input common mode at 0.52 V, a standard-threshold pair would put its sources above the 1.3 V supply, while the low-threshold pair leaves at least 0.149 V across the tail source at the peak of the common-mode tone (tail_headroom in the characteristics).
+The input pair is low-threshold, for headroom at 1.3 V. At ss and 0 C a device of the pair's size needs 0.58 V of source-gate voltage at 6 uA as pfet_01v8_lvt and 1.06 V as pfet_01v8 (the same hand run). With the input common mode at 0.52 V, a standard-threshold pair would put its sources above the 1.3 V supply, while the low-threshold pair leaves at least 0.149 V across the tail source at the peak of the common-mode tone (tail_headroom in the characteristics).
 
-The amplifier is a single stage, because its load is capacitive. Each output drives the next stage's 1 pF and the core's own 4 pF, so no output stage is needed to drive a resistive load, and the second pole and Miller compensation of a two-stage amplifier are avoided. The closed-loop phase margin is at least 91 degrees, the low-pass corner at least 19 kHz, and the whole channel draws 32 uW.
+The amplifier is a single stage, because its load is capacitive. Each output drives the next stage's 1 pF and the core's own 4 pF, so no output stage is needed to drive a resistive load, and the second pole and Miller compensation of a two-stage amplifier are avoided. In the sign-off run named above, the closed-loop phase margin is at least 91 degrees, the low-pass corner at least 19 kHz, and the whole channel draws 32 uW.
 
 A trim was added, because pair mismatch collapses the gain enhancement. The published design reports a standard deviation of 3.43 dB in the DVE amplifier's gain from mismatch alone (Table 5.1). Here the cancellation ratio at the middle code 8 has a standard deviation of 0.20 over 30 samples at tt and sits at -1.37 on average, moving by about 0.3 between corners, so no fixed design point can hold c near its useful range below 1 for every part. At code 8 the OTA gain is 76.9 dB to 85.0 dB over the samples of the three main corners, and after trim 80.3 dB to 90.6 dB, with the ratio held at most 0.34 over supply and temperature (figures of the sign-off run named above).
 

@@ -129,4 +129,4 @@ In the first sign-off run with the model's testbench inside the model bench, its
 The loop bench's common-mode loop ended with its current injection still on. Nothing followed it then, so no figure was touched, but the settle-state runs added after it first read a resonance near 900 kHz and a negative loop gain at one gate level, against 91 degrees for the same circuit run alone. The injection is now switched off after its run, and the settle-state runs agree with a deck that holds them alone (ss_cold, 0.05 V to 1.2 V of gate).
 
 ## A low-margin band while the settle switches open
-With the settle switch gate held between on and off, the switch resistance puts a pole and a zero into the feedback factor, at 1 / (2 pi R (Cin + Cf)) and 1 / (2 pi R Cf), a hundred times apart. Where the loop crosses unity between them, their lag of up to about 80 degrees adds to the amplifier's own, and the frozen loop margin falls to about 29 degrees at every corner (loop bench, gate held at 0.05 V steps), at a gate near 0.1 V at ss_cold, 0.4 V at tt and 0.65 V at ff_hot. By this analysis the band is set by the ratio of Cin to Cf, that is by the gain, and not by the switch size, since any switch passes through every resistance on its way off; a wider switch was not simulated. The gate crosses it in tens of microseconds at most (a hand run of the startup bench with the gate probed: from 0.05 V to 0.6 V in 36 us at ss_cold and 42 us at ff_hot, where it then jumps from 0.45 V to 0.6 V in 0.4 us as the timer regenerates), against a ring decay of a few microseconds at about 100 kHz and 29 degrees, so the loop stays damped throughout. Rows settle_phase_margin (at least 20 degrees) and settle_loop_sign judge the band at every corner.
+With the settle switch gate held between on and off, the switch resistance puts a pole and a zero into the feedback factor, at 1 / (2 pi R (Cin + Cf)) and 1 / (2 pi R Cf), a hundred times apart. Where the loop crosses unity between them, their lag of up to about 80 degrees adds to the amplifier's own, and the frozen loop margin falls to about 29 degrees at every corner (loop bench in the sign-off run, gate held at 0.05 V steps), at a gate near 0.1 V at ss_cold, 0.4 V at tt and 0.65 V at ff_hot. By this analysis the band is set by the ratio of Cin to Cf, that is by the gain, and not by the switch size, since any switch passes through every resistance on its way off; a wider switch was not simulated. The gate crosses it in tens of microseconds at most (a hand run of the startup bench with the gate probed: from 0.05 V to 0.6 V in 36 us at ss_cold and 42 us at ff_hot, where it then jumps from 0.45 V to 0.6 V in 0.4 us as the timer regenerates), against a ring decay of a few microseconds at about 100 kHz and 29 degrees, so the loop stays damped throughout. Rows settle_phase_margin (at least 20 degrees) and settle_loop_sign judge the band at every corner.
