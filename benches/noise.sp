@@ -15,12 +15,14 @@ clp outp 0 1p
 cln outn 0 1p
 
 .control
-noise v(outp,outn) vs dec 20 1 5k 1
+* density past the band edge, integrated over exactly 1 Hz to 5 kHz by run.tcl
+noise v(outp,outn) vs dec 20 1 10k
 setplot noise1
 wrdata noise_density.dat inoise_spectrum
-setplot noise2
-let noise_uvrms = inoise_total*1e6
-print noise_uvrms
+
+* device totals on a grid whose last point is 5 kHz, for the contribution listing
+noise v(outp,outn) vs dec 20 0.997631 5k 1
+setplot noise4
 print all
 .endc
 .end

@@ -10,6 +10,7 @@ source [file join $root tcl spice.tcl]
 source [file join $root tcl loop.tcl]
 source [file join $root tcl swing.tcl]
 source [file join $root tcl model.tcl]
+source [file join $root tcl noise.tcl]
 
 set bench [lindex $argv 0]
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
@@ -429,6 +430,7 @@ if {$bench eq "loop"} {
     puts "settle_sign = [tcl::mathfunc::min {*}[lmap level $levels {dict get $margins settle_$level sign}]]"
 }
 if {$bench eq "noise"} {
+    puts "noise_uvrms = [noise::band_uvrms [file join $folder noise_density.dat] 1.0 5000.0]"
     foreach item [contributions $text 8] {
         puts "contribution_[lindex $item 0]_uvrms = [lindex $item 1]"
     }
