@@ -26,7 +26,7 @@ ac lin 1 1k 1k
 let ac_db = db(v(outp)-v(outn))
 ac lin 1 20 20
 let ac_db = db(v(outp)-v(outn))
-save sp sn outp outn xch.gp xch.gn xch.vcm
+save sp sn outp outn overload vdd xch.gp xch.gn xch.vcm
 tran 20u 270m uic
 linearize v(sp) v(sn) v(outp) v(outn) v(xch.gp) v(xch.gn)
 set toneplot = $curplot
@@ -34,8 +34,11 @@ let outcm = (v(outp)+v(outn))/2
 let incm = (v(xch.gp)+v(xch.gn))/2
 meas tran output_cm_v avg outcm from=20m to=270m
 meas tran input_cm_v avg incm from=20m to=270m
-meas tran output_cm_settle_v find outcm at=2m
-meas tran input_cm_settle_v find incm at=2m
+meas tran output_cm_settle_v find outcm at=5m
+meas tran input_cm_settle_v find incm at=5m
+meas tran function_flag_v max v(overload) from=10m to=270m
+let function_flag = function_flag_v gt 0.5*v(vdd)[0]
+print function_flag
 alterparam tone=0
 reset
 tran 20u 270m uic

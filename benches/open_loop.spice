@@ -1,6 +1,6 @@
 * open-loop copy with its own bias
 xamp vdd 0 ap an aop aon bvcm bvtrim trim3 trim2 trim1 trim0 bvbp bvbn bvcasn ulura_ota
-xbamp vdd 0 bvbp bvbn bvcasn biset bvcm bvtrim ulura_bias
+xbamp vdd 0 bvbp bvbn bvcasn biset bvcm bvtrim bvlow ulura_bias
 .nodeset v(aop)={0.4*vdd} v(aon)={0.4*vdd} v(xamp.xcmfb.sense)={0.4*vdd} v(xamp.repp)={0.4*vdd} v(xamp.repn)={0.4*vdd}
 rbiset biset 0 1meg
 caop aop 0 1p

@@ -1,15 +1,16 @@
-Ulura channel start-up after a fast and a slow supply ramp
+Ulura channel start-up after a fast, a 1 ms and a 10 ms supply ramp
 .include hand.spice
 .param code=8
 .include trim.spice
-* a 1 us ramp, 3 ms on, 1 ms off, then a 1 ms ramp. each window opens 0.5 ms after the
-* settle switches of its ramp
-vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd} 3m {vdd} 3.01m 0 4m 0 5m {vdd})
+* a 1 us ramp, 1 ms off, a 1 ms ramp, 1 ms off, a 10 ms ramp. each window opens at least
+* 0.5 ms after the settle switches of its ramp at every corner
+vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd} 5.4m {vdd} 5.41m 0 6.4m 0 7.4m {vdd} 12.4m {vdd} 12.41m 0 13.4m 0 23.4m {vdd})
 
 * electrodes and load
 rsp 0 inp 20k
 rsn 0 inn 20k
-xch vdd 0 inp inn outp outn trim3 trim2 trim1 trim0 ulura_channel
+xch vdd 0 inp inn outp outn trim3 trim2 trim1 trim0 settle overload ulura_channel
+vtie settle overload dc 0
 .nodeset v(outp)={0.4*vdd} v(outn)={0.4*vdd} v(xch.xota.xcmfb.sense)={0.4*vdd} v(xch.xota.repp)={0.4*vdd} v(xch.xota.repn)={0.4*vdd}
 clp outp 0 1p
 cln outn 0 1p
@@ -19,43 +20,41 @@ cln outn 0 1p
 * extremes over a window after each ramp, with steps short enough to keep an oscillation
 .option method=gear
 .control
-save outp outn xch.vcm xch.xota.repp xch.xota.repn @r.xch.xbias.xrref.rbody[i] @m.xch.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
-tran 0.2u 7.5m 0 0.2u uic
+save outp outn vdd xch.released xch.gp xch.gn xch.vcm xch.xota.repp xch.xota.repn @r.xch.xbias.xrref.rbody[i] @m.xch.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+tran 0.2u 28m 0 0.2u uic
 let iref = abs(@r.xch.xbias.xrref.rbody[i])
 let imirror = abs(@m.xch.xbias.xmn1.msky130_fd_pr__nfet_01v8[id])
 let vocm = (v(outp)+v(outn))/2-v(xch.vcm)
 let vod = v(outp)-v(outn)
 let repp = v(xch.xota.repp)-v(outn)
 let repn = v(xch.xota.repn)-v(outp)
-meas tran iref_fast find iref at=2.9m
-meas tran imirror_fast find imirror at=2.9m
-meas tran cm_high_fast max vocm from=2.4m to=2.9m
-meas tran cm_low_fast min vocm from=2.4m to=2.9m
-meas tran dm_high_fast max vod from=2.4m to=2.9m
-meas tran dm_low_fast min vod from=2.4m to=2.9m
-meas tran repp_high_fast max repp from=2.4m to=2.9m
-meas tran repp_low_fast min repp from=2.4m to=2.9m
-meas tran repn_high_fast max repn from=2.4m to=2.9m
-meas tran repn_low_fast min repn from=2.4m to=2.9m
-let iref_error_pct = 100*abs(iref_fast/imirror_fast-1)
-let vocm_error_mv = 1000*max(abs(cm_high_fast),abs(cm_low_fast))
-let vod_mv = 1000*max(abs(dm_high_fast),abs(dm_low_fast))
-let replica_error_mv = 1000*max(max(abs(repp_high_fast),abs(repp_low_fast)),max(abs(repn_high_fast),abs(repn_low_fast)))
-print iref_error_pct vocm_error_mv vod_mv replica_error_mv
-meas tran iref_slow find iref at=7.5m
-meas tran imirror_slow find imirror at=7.5m
-meas tran cm_high_slow max vocm from=7m to=7.5m
-meas tran cm_low_slow min vocm from=7m to=7.5m
-meas tran dm_high_slow max vod from=7m to=7.5m
-meas tran dm_low_slow min vod from=7m to=7.5m
-meas tran repp_high_slow max repp from=7m to=7.5m
-meas tran repp_low_slow min repp from=7m to=7.5m
-meas tran repn_high_slow max repn from=7m to=7.5m
-meas tran repn_low_slow min repn from=7m to=7.5m
-let iref_error_pct = 100*abs(iref_slow/imirror_slow-1)
-let vocm_error_mv = 1000*max(abs(cm_high_slow),abs(cm_low_slow))
-let vod_mv = 1000*max(abs(dm_high_slow),abs(dm_low_slow))
-let replica_error_mv = 1000*max(max(abs(repp_high_slow),abs(repp_low_slow)),max(abs(repn_high_slow),abs(repn_low_slow)))
-print iref_error_pct vocm_error_mv vod_mv replica_error_mv
+let split = (v(xch.gp)+v(xch.gn))/2-(v(outp)+v(outn))/2
+foreach start 4.9m 11.9m 27.5m
+  let stop = $start+0.5m
+  meas tran iref_at find iref at=$&stop
+  meas tran imirror_at find imirror at=$&stop
+  meas tran cm_high max vocm from=$start to=$&stop
+  meas tran cm_low min vocm from=$start to=$&stop
+  meas tran dm_high max vod from=$start to=$&stop
+  meas tran dm_low min vod from=$start to=$&stop
+  meas tran repp_high max repp from=$start to=$&stop
+  meas tran repp_low min repp from=$start to=$&stop
+  meas tran repn_high max repn from=$start to=$&stop
+  meas tran repn_low min repn from=$start to=$&stop
+  let iref_error_pct = 100*abs(iref_at/imirror_at-1)
+  let vocm_error_mv = 1000*max(abs(cm_high),abs(cm_low))
+  let vod_mv = 1000*max(abs(dm_high),abs(dm_low))
+  let replica_error_mv = 1000*max(max(abs(repp_high),abs(repp_low)),max(abs(repn_high),abs(repn_low)))
+  print iref_error_pct vocm_error_mv vod_mv replica_error_mv
+end
+
+* the amplifier inputs against the outputs in common mode 1 ms after each release
+foreach ramp 1 2 3
+  meas tran release when v(xch.released)=0.6 rise=$ramp
+  let later = release+1m
+  meas tran split_at find split at=$&later
+  let input_split_mv = 1000*abs(split_at)
+  print input_split_mv
+end
 .endc
 .end

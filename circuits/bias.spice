@@ -1,4 +1,4 @@
-.subckt ulura_bias vdd vss ibp ibn icas iset vcm vtrim
+.subckt ulura_bias vdd vss ibp ibn icas iset vcm vtrim vlow
 
 * reference loop
 * the pair mixes standard and low vt at equal size, so the resistor carries the threshold step
@@ -24,10 +24,10 @@ xmpc icas p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=6 nf=5 ad=2.9 as=2.9 pd=2
 xmps iset p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=6 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2 $ two units
 
 * common-mode divider
-xrd1 vdd d1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ five equal segments of 1 meg, xhigh_po because only their ratio sets vcm and vtrim
+xrd1 vdd d1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ five segments of about 1 meg, xhigh_po because only their ratio sets vcm, vtrim and vlow
 xrd2 d1 vtrim vss sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ matches xrd1
 xrd3 vtrim vcm vss sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ matches xrd1
-xrd4 vcm d4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ matches xrd1
-xrd5 d4 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ matches xrd1
+xrd4 vcm vlow vss sky130_fd_pr__res_xhigh_po w=0.35 l=128 $ 5 % short, so vcm sits at 0.388 vdd and the input pair keeps 70 dB at ss_cold_rlow when a release at the trough of the common-mode tone lifts the inputs 100 mV
+xrd5 vlow vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=128 $ matches xrd4
 
 .ends

@@ -1,9 +1,12 @@
-.subckt ulura_channel vdd vss inp inn outp outn trim3 trim2 trim1 trim0
+.subckt ulura_channel vdd vss inp inn outp outn trim3 trim2 trim1 trim0 settle overload
 
 * amplifier, crossed so that outp follows inp
 xota vdd vss gp gn outn outp vcm vtrim trim3 trim2 trim1 trim0 vbp vbn vcasn ulura_ota
-xbias vdd vss vbp vbn vcasn iset vcm vtrim ulura_bias
-xsettle vdd vss iset vcm gn outn gp outp ulura_settle
+xbias vdd vss vbp vbn vcasn iset vcm vtrim vlow ulura_bias
+xsettle vdd vss iset vcm gn outn gp outp settle trip overload released ulura_settle
+
+* overload window, each output against 0.2 vdd and 0.6 vdd
+xovl vdd vss outp outn vtrim vlow iset released trip ulura_overload
 
 * feedback
 xcfp gn outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ one unit, sets the gain of 100 with cin
@@ -218,4 +221,7 @@ cwgp gp vss 50f
 cwgn gn vss 50f
 cwop outp vss 20f
 cwon outn vss 20f
+cwvl vlow vss 10f
+cwtr trip vss 20f
+cwrel released vss 20f
 .ends

@@ -9,7 +9,7 @@ xcfp outp sense sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pf, speeds the co
 xcfn outn sense sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ matched to xcfp
 
 * amplifier
-xmt tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3 $ 2 uA tail, so each cmfb sink can swing from 0 to 4 uA
+xmt tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3 $ 2 uA tail, so each cmfb sink can swing from 0 to 2 uA
 xms sdio sense tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3 $ weak inversion for gm, which sets the static common-mode error, well on source for headroom
 xmr vcmfb vcm tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3 $ matched to xms
 xmds sdio sdio vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2 $ balances the pair, wide enough to keep the pair saturated at 2 uA

@@ -16,7 +16,7 @@ The plan was reviewed before design work, and later by a second reading of the p
      - One trim step into a replica leg reached the output four times over, and the CMFB corrected output and replica together, so the error amplifier had to move the load beyond its range and the stage fell back to a mirror.
      - high
      - The CMFB drives sinks the replica does not copy, the replica currents come straight from the bias, and the trim cells move a conductance through cell pairs that inject no net current.
-     - ``make review`` records operating points at codes 0, 8 and 15 in doc/review. At tt without mismatch the CMFB gate moves from 0.717 V to 0.718 V, the leg current from 0.775 uA to 0.779 uA, the error amplifier correction from +2.4 nA to -1.7 nA, and the replica drain sits 0.7 mV to 1.8 mV below the output; ss_cold is recorded beside it. The 30-sample runs have not been made (listed in signoff/pending).
+     - ``make review`` records operating points at codes 0, 8 and 15 in doc/review. At tt without mismatch the CMFB gate moves from 0.717 V to 0.718 V, the leg current from 0.775 uA to 0.779 uA, the error amplifier correction from +2.4 nA to -1.7 nA, and the replica drain sits 0.7 mV to 1.8 mV below the output; ss_cold is recorded beside it. The same runs over 30 samples are the row DR1 (30 samples) below.
    * - DR2
      - The replica devices' noise reaches the output N times over and was missing from the budget.
      - high
@@ -36,7 +36,7 @@ The plan was reviewed before design work, and later by a second reading of the p
      - The PMOS pairs run out of headroom at ss_cold, and the error amplifiers stop above an output of about 0.65 V.
      - high
      - Wells of the input and error-amplifier pairs on their sources, weak inversion, a 100 mVpp tone.
-     - The sweep of each output and of the input common mode at ss_cold is not built yet (listed in signoff/pending). The function bench at ss_cold carries the 100 mVpp tone and passes (39.9 dB), and the cmrr row runs its 30 samples at tt only (worst 90.9 dB).
+     - The swing bench sweeps each output and the input common mode at every corner (row DR5 below, with the tail headroom row). The function bench at ss_cold carries the 100 mVpp tone and passes (39.9 dB), and the cmrr row runs its 30 samples at tt only (worst 90.9 dB).
    * - DR6
      - The input common mode takes tens of seconds to settle through the pseudo-resistors.
      - high

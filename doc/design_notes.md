@@ -130,3 +130,15 @@ The loop bench's common-mode loop ended with its current injection still on. Not
 
 ## A low-margin band while the settle switches open
 With the settle switch gate held between on and off, the switch resistance puts a pole and a zero into the feedback factor, at 1 / (2 pi R (Cin + Cf)) and 1 / (2 pi R Cf), a hundred times apart. Where the loop crosses unity between them, their lag of up to about 80 degrees adds to the amplifier's own, and the frozen loop margin falls to about 29 degrees at every corner (loop bench in the sign-off run, gate held at 0.05 V steps), at a gate near 0.1 V at ss_cold, 0.4 V at tt and 0.65 V at ff_hot. By this analysis the band is set by the ratio of Cin to Cf, that is by the gain, and not by the switch size, since any switch passes through every resistance on its way off; a wider switch was not simulated. The gate crosses it in tens of microseconds at most (a hand run of the startup bench with the gate probed: from 0.05 V to 0.6 V in 36 us at ss_cold and 42 us at ff_hot, where it then jumps from 0.45 V to 0.6 V in 0.4 us as the timer regenerates), against a ring decay of a few microseconds at about 100 kHz and 29 degrees, so the loop stays damped throughout. Rows settle_phase_margin (at least 20 degrees) and settle_loop_sign judge the band at every corner.
+
+## Timer stalled at ff_hot
+The first settle block with a reset device on the timer node used a 0.15 um PMOS. At ff_hot it leaked about 0.6 nA with its gate off, against the timer's 1.5 nA sink, so the timer node stopped near 0.93 V above the inverter's threshold and the switches never opened (hand run of a step deck at ff_hot). The reset device and the hold node's charging device are now 0.5 um long, which leaks about 0.1 pA there, and the regenerating pull-down on the timer node is 8 um long so the reset still overpowers it.
+
+## Hold node that never discharged
+The hold node's sink stack first shared a node name, h1, with the timer inverter's PMOS stack, so the top of the stack sat at vdd and the flag never fell after a trip. Its enable device also sat at the top of the stack, where its source rose to within 0.2 V of its gate. The stack's nodes have their own names, and the sink now discharges the hold node whenever the trip is low (the review's finding P7).
+
+## Release held by the rise detector's tail
+Once the supply stops rising, the peak diode's current falls only as n VT C / t, so the rise detector holds the timer for about 1 ms after a fast ramp, and the power-up release moved from about 1.3 ms to 2.3 ms (ff_hot) to 3.7 ms (ss_cold) (hand runs of the recovery deck at the five corners with code 12). The benches that read a window after power-up were moved past 4 ms.
+
+## Tones frozen by a release
+A release keeps whatever the electrodes carry at that instant on Cin, so a tone already running at power-up left up to its own amplitude as a differential offset, and the first in-range deck read 1.18 Vpp and a flag at ff_hot for a 0.72 Vpp tone. The differential tones of the in-range and settle-pulse benches now start after the power-up release, and the settle pulse ends at a zero crossing of its tone.
