@@ -11,6 +11,8 @@ namespace eval spice {
         {undefined parameter}
         {unknown subckt}
         {unable to open}
+        {no such command}
+        {too (few|many) parameters for subcircuit}
     }
 }
 
