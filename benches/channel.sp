@@ -1,7 +1,5 @@
 Ulura channel closed-loop gain and band edges
 .include hand.spice
-.param code=8
-.include trim.spice
 vdd vdd 0 {vdd}
 
 * electrodes and load
@@ -9,10 +7,7 @@ vsp sp 0 dc 0 ac 0.5
 vsn sn 0 dc 0 ac -0.5
 rsp sp inp 20k
 rsn sn inn 20k
-xch vdd 0 inp inn outp outn trim3 trim2 trim1 trim0 ulura_channel
-.nodeset v(outp)={0.4*vdd} v(outn)={0.4*vdd} v(xch.xota.xcmfb.sense)={0.4*vdd} v(xch.xota.repp)={0.4*vdd} v(xch.xota.repn)={0.4*vdd}
-clp outp 0 1p
-cln outn 0 1p
+.include preamble.spice
 
 .control
 ac dec 40 1e-4 1e7

@@ -1,7 +1,5 @@
 Ulura channel from power-up: an ecg-band tone under the 50 hz common-mode tone
 .include hand.spice
-.param code=8
-.include trim.spice
 .param tone=0.5m
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
@@ -13,10 +11,7 @@ vsp sp cm dc 0 ac 0.5 sin(0 {tone} 20 10m)
 vsn sn cm dc 0 ac -0.5 sin(0 {-tone} 20 10m)
 rsp sp inp 20k
 rsn sn inn 20k
-xch vdd 0 inp inn outp outn trim3 trim2 trim1 trim0 ulura_channel
-.nodeset v(outp)={0.4*vdd} v(outn)={0.4*vdd} v(xch.xota.xcmfb.sense)={0.4*vdd} v(xch.xota.repp)={0.4*vdd} v(xch.xota.repn)={0.4*vdd}
-clp outp 0 1p
-cln outn 0 1p
+.include preamble.spice
 
 * the same power-up runs twice, with and without the tone, so that the start-up drift and the
 * common-mode tone drop out of the difference. single-bin fourier terms over five 20 hz periods

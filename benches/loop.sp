@@ -1,23 +1,18 @@
 Ulura channel loop gains by double injection: differential, dve and common-mode loops, and the differential loop in the settle state
 .include hand.spice
-.param code=8
-.include trim.spice
 vdd vdd 0 {vdd}
 
 * electrodes and load
 rsp 0 inp 20k
 rsn 0 inn 20k
-xch vdd 0 inp inn outp outn trim3 trim2 trim1 trim0 ulura_channel
-.nodeset v(outp)={0.4*vdd} v(outn)={0.4*vdd} v(xch.xota.xcmfb.sense)={0.4*vdd} v(xch.xota.repp)={0.4*vdd} v(xch.xota.repn)={0.4*vdd}
-clp outp 0 1p
-cln outn 0 1p
+.include preamble.spice
 
 * settle state: the switch gate is held through 1 kohm (a conductance of zero until then) at
 * gate levels from on to off, which spans the band each corner's timer passes on its rise
 ghold xch.xsettle.y1 hold xch.xsettle.y1 hold 0
 vhold hold 0 dc 0
 
-* run.tcl puts a series source vbreak and a shunt source ibreak at each break, and
+* the bench driver puts a series source vbreak and a shunt source ibreak at each break, and
 * computes the loop gains from the two runs of each. the differential loop is driven
 * in antiphase at both amplifier inputs and read as half-circuit quantities
 .control

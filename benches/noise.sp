@@ -1,7 +1,5 @@
 Ulura channel input-referred noise
 .include hand.spice
-.param code=8
-.include trim.spice
 vdd vdd 0 {vdd}
 
 * noiseless electrodes, one differential source
@@ -9,10 +7,7 @@ vs sp sn dc 0 ac 1
 vsc sn 0 0
 rsp sp inp 20k noisy=0
 rsn sn inn 20k noisy=0
-xch vdd 0 inp inn outp outn trim3 trim2 trim1 trim0 ulura_channel
-.nodeset v(outp)={0.4*vdd} v(outn)={0.4*vdd} v(xch.xota.xcmfb.sense)={0.4*vdd} v(xch.xota.repp)={0.4*vdd} v(xch.xota.repn)={0.4*vdd}
-clp outp 0 1p
-cln outn 0 1p
+.include preamble.spice
 
 .control
 noise v(outp,outn) vs dec 20 1 5k 1

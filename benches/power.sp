@@ -1,16 +1,11 @@
 Ulura channel supply power after power-up
 .include hand.spice
-.param code=8
-.include trim.spice
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
 * electrodes and load
 rsp 0 inp 20k
 rsn 0 inn 20k
-xch vdd 0 inp inn outp outn trim3 trim2 trim1 trim0 ulura_channel
-.nodeset v(outp)={0.4*vdd} v(outn)={0.4*vdd} v(xch.xota.xcmfb.sense)={0.4*vdd} v(xch.xota.repp)={0.4*vdd} v(xch.xota.repn)={0.4*vdd}
-clp outp 0 1p
-cln outn 0 1p
+.include preamble.spice
 
 * trapezoidal integration misreads the supply current after a ramp, so gear is used
 .option method=gear

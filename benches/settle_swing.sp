@@ -1,7 +1,5 @@
 Ulura channel baseline after large asymmetric swings with the settle switches open
 .include hand.spice
-.param code=8
-.include trim.spice
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
 * electrodes: four qrs complexes at 120 bpm, 1 vpp differential at the output
@@ -16,10 +14,7 @@ esp sp 0 beat 0 {unit/2}
 esn sn 0 beat 0 {-unit/2}
 rsp sp inp 20k
 rsn sn inn 20k
-xch vdd 0 inp inn outp outn trim3 trim2 trim1 trim0 ulura_channel
-.nodeset v(outp)={0.4*vdd} v(outn)={0.4*vdd} v(xch.xota.xcmfb.sense)={0.4*vdd} v(xch.xota.repp)={0.4*vdd} v(xch.xota.repn)={0.4*vdd}
-clp outp 0 1p
-cln outn 0 1p
+.include preamble.spice
 
 .option method=gear
 .control

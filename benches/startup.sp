@@ -1,7 +1,5 @@
 Ulura channel start-up after a fast and a slow supply ramp
 .include hand.spice
-.param code=8
-.include trim.spice
 * a 1 us ramp, 3 ms on, 1 ms off, then a 1 ms ramp. each window opens 0.5 ms after the
 * settle switches of its ramp
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd} 3m {vdd} 3.01m 0 4m 0 5m {vdd})
@@ -9,10 +7,7 @@ vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd} 3m {vdd} 3.01m 0 4m 0 5m {vdd})
 * electrodes and load
 rsp 0 inp 20k
 rsn 0 inn 20k
-xch vdd 0 inp inn outp outn trim3 trim2 trim1 trim0 ulura_channel
-.nodeset v(outp)={0.4*vdd} v(outn)={0.4*vdd} v(xch.xota.xcmfb.sense)={0.4*vdd} v(xch.xota.repp)={0.4*vdd} v(xch.xota.repn)={0.4*vdd}
-clp outp 0 1p
-cln outn 0 1p
+.include preamble.spice
 
 * in the intended state the resistor branch carries the same current as the diode branch, so a
 * start-up injector that stays on shows up as their difference. the outputs are read as their

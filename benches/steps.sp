@@ -1,7 +1,5 @@
 Ulura channel from power-up: quiet outputs, then common-mode, supply and differential steps
 .include hand.spice
-.param code=8
-.include trim.spice
 * 50 mv supply step at 2.7 ms
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd} 2.7m {vdd} 2.702m {vdd+0.05})
 
@@ -12,10 +10,7 @@ vsp sp cm dc 0 pwl(0 0 2.9m 0 2.902m 0.25m)
 vsn sn cm dc 0 pwl(0 0 2.9m 0 2.902m -0.25m)
 rsp sp inp 20k
 rsn sn inn 22k
-xch vdd 0 inp inn outp outn trim3 trim2 trim1 trim0 ulura_channel
-.nodeset v(outp)={0.4*vdd} v(outn)={0.4*vdd} v(xch.xota.xcmfb.sense)={0.4*vdd} v(xch.xota.repp)={0.4*vdd} v(xch.xota.repn)={0.4*vdd}
-clp outp 0 1p
-cln outn 0 1p
+.include preamble.spice
 
 * steps of at most 0.2 us, near a twentieth of the fastest loop's period, so gear does not
 * damp an oscillation away (trapezoidal integration at 0.1 us gave the same figures). the

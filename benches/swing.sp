@@ -1,16 +1,11 @@
 Ulura amplifier open-loop gain across output swing and input common mode
 .include hand.spice
-.param code=8
-.include trim.spice
 vdd vdd 0 {vdd}
 
 * channel for the trim search
 rsp 0 inp 20k
 rsn 0 inn 20k
-xch vdd 0 inp inn outp outn trim3 trim2 trim1 trim0 ulura_channel
-.nodeset v(outp)={0.4*vdd} v(outn)={0.4*vdd} v(xch.xota.xcmfb.sense)={0.4*vdd} v(xch.xota.repp)={0.4*vdd} v(xch.xota.repn)={0.4*vdd}
-clp outp 0 1p
-cln outn 0 1p
+.include preamble.spice
 
 .include open_loop.spice
 
