@@ -132,7 +132,7 @@ The plan was reviewed before design work, and later by a second reading of the p
      - The DC balance of the DVE legs over mismatch.
      - high
      - As above.
-     - ``make review CORNER=tt SAMPLES=30`` and ``CORNER=ss_cold``, recorded in doc/review: at codes 0, 8 and 15 over the samples at tt, the output common mode ranged from 0.567 V to 0.640 V (vcm 0.60 V), the CMFB sink from 0.72 uA to 1.35 uA, the error amplifier corrections from -13 nA to +24 nA and the replica drains from -14 mV to +14 mV of their outputs; at ss_cold from 0.461 V to 0.544 V (vcm 0.52 V), 0.41 uA to 1.01 uA, -22 nA to +16 nA and -21 mV to +9 mV. These runs were made with the cascode bias device at 0.7 um. Two ss_cold samples first found no operating point, which led to the nominal-nodeset retry in run.tcl. The common-mode spread is listed in signoff/pending. The sign-off run now reports it on the present circuit (row output_common_mode_spread): at most 48.6 mV from vcm at tt, 57.2 mV at ss_cold and 82.0 mV at ff_hot over the 30 samples.
+     - ``make review CORNER=tt SAMPLES=30`` and ``CORNER=ss_cold``, recorded in doc/review: at codes 0, 8 and 15 over the samples at tt, the output common mode ranged from 0.567 V to 0.640 V (vcm 0.60 V), the CMFB sink from 0.72 uA to 1.35 uA, the error amplifier corrections from -13 nA to +24 nA and the replica drains from -14 mV to +14 mV of their outputs; at ss_cold from 0.461 V to 0.544 V (vcm 0.52 V), 0.41 uA to 1.01 uA, -22 nA to +16 nA and -21 mV to +9 mV. These runs were made with the cascode bias device at 0.7 um. Two ss_cold samples first found no operating point, which led to the nominal-nodeset retry in the bench driver. The common-mode spread is listed in signoff/pending. The sign-off run now reports it on the present circuit (row output_common_mode_spread): at most 48.6 mV from vcm at tt, 57.2 mV at ss_cold and 82.0 mV at ff_hot over the 30 samples.
    * - End codes
      - The trim end codes (0 to 2 and 13 to 15) were never held over supply and temperature, because 30 samples do not reach them.
      - low

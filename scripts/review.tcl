@@ -35,7 +35,7 @@ foreach point $points {
 
     # operating points at codes 0, 8 and 15 (DR1)
     set env(SIGNOFF_DIR) [file normalize build/review/[file tail $point]/op]
-    lassign [run tclsh benches/run.tcl review_op] failed output
+    lassign [run tclsh tcl/bench.tcl review_op] failed output
     lappend report "" "== [file tail $point]: operating points (exit $failed)" $output
 
     # the channel at ngspice's default gmin, against the project's 1e-15 (DR8)
@@ -50,7 +50,7 @@ foreach point $points {
     close $channel
     set env(SIGNOFF_HEADER) $header
     set env(SIGNOFF_DIR) [file normalize build/review/[file tail $point]/gmin12]
-    lassign [run tclsh benches/run.tcl channel] failed output
+    lassign [run tclsh tcl/bench.tcl channel] failed output
     lappend report "" "== [file tail $point]: channel at gmin 1e-12 (exit $failed)" $output
 }
 

@@ -2,7 +2,7 @@ package require Tcl 8.6
 source [file join [file dirname [info script]] netlist.tcl]
 
 namespace eval dve {
-    namespace export parse read_op measure implied_ratio print_lines resistor_lines
+    namespace export parse read_op measure implied_ratio vectors resistor_lines
     variable depthLimit 4
 }
 
@@ -513,8 +513,10 @@ proc dve::Needed {elements roles} {
     return $list
 }
 
-proc dve::print_lines {elements roles} {
-    set lines {}
+# the operating-point vectors that measure reads: gm, gds, gmbs and id of every transistor
+# that it needs, and the voltage of each of their channel nets
+proc dve::vectors {elements roles} {
+    set vectors {}
     set nets {}
     foreach element [Needed $elements $roles] {
         foreach member [dict get $element members] {
@@ -522,17 +524,17 @@ proc dve::print_lines {elements roles} {
                 continue
             }
             foreach parameter {gm gds gmbs id} {
-                lappend lines "print @[dict get $member device]\[$parameter\]"
+                lappend vectors "@[dict get $member device]\[$parameter\]"
             }
             lappend nets [dict get $member nets d] [dict get $member nets s]
         }
     }
     foreach net [lsort -unique $nets] {
         if {$net ne "0"} {
-            lappend lines "print v($net)"
+            lappend vectors "v($net)"
         }
     }
-    return $lines
+    return $vectors
 }
 
 # the body of a kit poly resistor is a behavioural source with no readable

@@ -146,9 +146,9 @@ test dve-3.2 {folding node found from the cascode when the role table leaves it 
     list [near [dict get $result p c] $cP] [near [dict get $result n gm_in_eff] $gmN]
 } -result {1 1}
 
-test dve-3.3 {print lines cover every finger, resistors are measured apart} -body {
-    set lines [dve::print_lines [otaElements dve_core_flat.spice] $roles]
-    list [expr {"print @m.xota.xcore.x18.msky130_fd_pr__pfet_01v8_lvt\[gds\]" in $lines}] \
+test dve-3.3 {vectors cover every finger, resistors are measured apart} -body {
+    set lines [dve::vectors [otaElements dve_core_flat.spice] $roles]
+    list [expr {"@m.xota.xcore.x18.msky130_fd_pr__pfet_01v8_lvt\[gds\]" in $lines}] \
         [llength [lsearch -all $lines *xr3*]] \
         [llength [lsearch -all $lines *x22*]] [llength [lsearch -all $lines *xcmfb.xm*]]
 } -result {1 0 0 0}
@@ -182,10 +182,10 @@ test dve-3.6 {without the voltages the exchanged fingers give other figures} -bo
     list [near [dict get $result p g_o] $outP 1e-3] [near [dict get $result n c] $cN 1e-3]
 } -result {0 0}
 
-test dve-3.7 {print lines read the voltage of every channel net} -body {
-    set lines [dve::print_lines [otaElements dve_core_reversed.spice] $roles]
-    list [expr {"print v(xota.xcore.tail)" in $lines}] [expr {"print v(xota.foldrn)" in $lines}] \
-        [expr {"print v(0)" in $lines}]
+test dve-3.7 {vectors hold the voltage of every channel net} -body {
+    set lines [dve::vectors [otaElements dve_core_reversed.spice] $roles]
+    list [expr {"v(xota.xcore.tail)" in $lines}] [expr {"v(xota.foldrn)" in $lines}] \
+        [expr {"v(0)" in $lines}]
 } -result {1 1 0}
 
 # missing or garbled input

@@ -105,8 +105,8 @@ Each loop is shown stable twice at every corner. The loop bench breaks it where 
 |---|---|
 | circuits/ | one SPICE subcircuit per block: ota_core, error_amp, cmfb, trim_dac, bias, settle, pseudo_res, and the upper levels ota and channel |
 | layout/ | `ota_core.tcl`, the Magic script that draws the OTA core from the kit's device generators |
-| benches/ | plain ngspice decks, one per bench, and `run.tcl`, which runs the trim search, then the deck with the code held, and for the loop bench inserts the loop breaks |
-| tcl/ | the DVE ratio measurement from operating points, the trim search, the loop gain and margin from double injection, the swing figures and the ngspice runner |
+| benches/ | plain ngspice decks, one per bench, each including `preamble.spice`, the channel as every bench drives it (trim code, instance, nodeset and output loads) |
+| tcl/ | the bench driver `bench.tcl`, which runs the trim search and then the bench's deck with the code held in one ngspice process and for the loop bench inserts the loop breaks, one report procedure per bench, the ngspice runners (batch and pipe mode), the DVE ratio measurement from operating points, the trim search, the loop gain and margin from double injection and the swing figures |
 | tests/ | tcltest cases for the measurements, the search and the model, the model's testbench in tests/model, their inputs in tests/cases, and planted faults in tests/faults |
 | signoff/ | the sign-off configurations (the channel, and the drawn core alone), the locked limits and the pending list |
 | model/ | the real-number SystemVerilog model of the channel and the top that measures it |
@@ -122,7 +122,7 @@ Required tools: ngspice 45, Tcl 8.6 with tcllib, GNU make, patch, Magic 8.3, Ica
 | `make main` | the channel at the typical corner, with the trim search, printing its figures |
 | `make test` | the Tcl tests, then `signoff run` on each configuration in signoff/ |
 | `make layout` | the GDS of the OTA core from its script, in build/gds |
-| `make hand BENCH=channel` | one deck by hand with ngspice at the default trim code 8 (every deck but loop, whose breaks run.tcl inserts) |
+| `make hand BENCH=channel` | one deck by hand with ngspice at the default trim code 8 (every deck but loop, whose breaks the bench driver inserts) |
 | `make review CORNER=tt SAMPLES=0` | design-review runs that are longer than CI, written to doc/review |
 | `make review-crossings`, `make review-endcodes` | each block's shortest bench at the supply and temperature crossings, and the trim end codes forced by a planted offset in a copy and held |
 | `make layout_png` | doc/ota_core_layout.png from the GDS |

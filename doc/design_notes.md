@@ -49,7 +49,7 @@ Two low-threshold PMOS in anti-series leaked 14 pA at ff_hot, which gave 3.8 Goh
 With the pseudo-resistor above 100 Tohm at tt, femtoamperes of junction leakage from the NMOS settle switch pulled the amplifier inputs to 0.23 V. The settle switches are now PMOS with their wells on the output side, so the junctions at the amplifier input sit at zero bias, and the inputs rest 28 mV below the outputs.
 
 ## False operating points
-ngspice's gmin stepping sometimes lands on a state with the CMFB sense node near -28 kV, which the kit's behavioural poly resistor allows. The ota bench then reported a gain of -33 dB at tt for one sample, and the trim search had chosen its code from the same false state. A `.nodeset` of the outputs, the replica drains and the sense node did not prevent it. Source stepping alone finds the right state there but fails elsewhere (56 of 480 runs in one full run). Every run of `benches/run.tcl` now opens with an operating point whose outputs, replica drains and sense node are checked against the rails, and a run that fails the check, or falls back to a transient operating point, is repeated once with source stepping alone.
+ngspice's gmin stepping sometimes lands on a state with the CMFB sense node near -28 kV, which the kit's behavioural poly resistor allows. The ota bench then reported a gain of -33 dB at tt for one sample, and the trim search had chosen its code from the same false state. A `.nodeset` of the outputs, the replica drains and the sense node did not prevent it. Source stepping alone finds the right state there but fails elsewhere (56 of 480 runs in one full run). Every run of the bench driver now opens with an operating point whose outputs, replica drains and sense node are checked against the rails, and a run that fails the check, or falls back to a transient operating point, is repeated once with source stepping alone.
 
 ## Poly resistors cannot be read from an operating point
 The body of the kit's xhigh_po resistor is a behavioural source with no readable resistance. Probe copies appended to the deck were tried, but under mismatch adding any kit device redraws every kit resistor before it. Each resistor is now measured where it sits, from an ac run: the current through its plain head resistor over the voltage across it.
@@ -107,10 +107,10 @@ The cause that remains is the CMFB's static error over mismatch (listed in signo
 With the larger output capacitors the channel settles with a time constant near 7 us, and the first windows, 20 us after each step, read 1 mV to 3 mV of plain exponential settling as ringing. Each step is now read from 100 us to 200 us after it. The same bench on the first-cut core (without the output capacitors) reads a 136 mV common-mode oscillation at ss_cold in its quiet window, and gear at 0.2 us agrees with trapezoidal integration at 0.1 us within 1 %.
 
 ## Mismatch samples that overflowed in the first iterations
-In the 30-sample review runs at ss_cold, two samples (9 and 29) found no operating point by any stepping method: the kit's behavioural poly resistors overflowed (`2.2e+182 out of range for ^`) in the first iterations, and ngspice reported it as an error although the final point was sound. When every method fails on a mismatch sample, run.tcl now solves the same circuit once without mismatch and retries with its node voltages as a nodeset. Both samples then run.
+In the 30-sample review runs at ss_cold, two samples (9 and 29) found no operating point by any stepping method: the kit's behavioural poly resistors overflowed (`2.2e+182 out of range for ^`) in the first iterations, and ngspice reported it as an error although the final point was sound. When every method fails on a mismatch sample, the bench driver now solves the same circuit once without mismatch and retries with its node voltages as a nodeset. Both samples then run.
 
 ## A latched dc solution of the closed channel
-In the first sign-off run with the held rows at every corner, two held points at ss, 1.6 V (sample 14 at 0 C, sample 19 at 70 C) printed gains of -72 dB and -29 dB while the same circuit's trim runs read a ratio near zero. Their gain runs had landed on a second dc solution with both outputs near 13 mV and both amplifier inputs near 1.4 V: the input pair is off, and the pseudo-resistors carry nothing across their 1.4 V. The settle switches keep a real power-up out of that state, but an operating point can find it. The check on every operating point in run.tcl now asks the outputs, replica drains, sense node and amplifier inputs to lie between 50 mV and 2 V, and both points then gave 94.9 dB and 91.4 dB. A window of 0.15 V to 1.2 V was tried first, and rejected the operating point of the planted start-up fault too (outputs at 1.30 V), so the fault could no longer run to its failing figure.
+In the first sign-off run with the held rows at every corner, two held points at ss, 1.6 V (sample 14 at 0 C, sample 19 at 70 C) printed gains of -72 dB and -29 dB while the same circuit's trim runs read a ratio near zero. Their gain runs had landed on a second dc solution with both outputs near 13 mV and both amplifier inputs near 1.4 V: the input pair is off, and the pseudo-resistors carry nothing across their 1.4 V. The settle switches keep a real power-up out of that state, but an operating point can find it. The check on every operating point in the bench driver now asks the outputs, replica drains, sense node and amplifier inputs to lie between 50 mV and 2 V, and both points then gave 94.9 dB and 91.4 dB. A window of 0.15 V to 1.2 V was tried first, and rejected the operating point of the planted start-up fault too (outputs at 1.30 V), so the fault could no longer run to its failing figure.
 
 ## Transient and AC gain apart at 20 Hz and 70 C
 The function bench's transient gain at 20 Hz read 40.11 dB at ff_hot against 40.00 dB from AC at the same frequency and 39.90 dB at 1 kHz (signoff sim, function, ff_hot). Two causes were found and fixed.
