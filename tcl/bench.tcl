@@ -484,12 +484,23 @@ proc bench::untrimmed {} {
     return $text
 }
 
-proc bench::figures {text} {
+# every "name = number" line of a text, as name value pairs in order: a deck that prints a
+# name once for each of its windows has each of those values judged
+proc bench::printed {text} {
     set found {}
     foreach line [split $text \n] {
         if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
-            dict set found $name $value
+            lappend found $name $value
         }
+    }
+    return $found
+}
+
+# the same as a dictionary, where a name printed twice keeps its last value
+proc bench::figures {text} {
+    set found {}
+    foreach {name value} [printed $text] {
+        dict set found $name $value
     }
     return $found
 }

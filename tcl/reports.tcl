@@ -7,7 +7,7 @@ namespace eval report {}
 # the figures that the bench's own deck prints, at the code, and its text
 proc report::figures {code} {
     set text [bench::final $code]
-    dict for {name value} [bench::figures $text] {
+    foreach {name value} [bench::printed $text] {
         puts "$name = $value"
     }
     return $text
