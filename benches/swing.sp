@@ -1,12 +1,9 @@
 Ulura amplifier open-loop gain across output swing and input common mode
 .include hand.spice
+.include trim.spice
 vdd vdd 0 {vdd}
 
-* channel for the trim search
-rsp 0 inp 20k
-rsn 0 inn 20k
-.include preamble.spice
-
+* the open-loop copy alone: the trim search runs on the channel of the search deck
 .include open_loop.spice
 
 * lines: point output TARGET GAIN_DB SIGN OUTPUT_V

@@ -25,7 +25,8 @@ namespace eval bench {
         cmfb ulura_ota xcore vcmfb
     }]
     variable runs 0
-    variable nodeset {}
+    # the nodeset of each body's last good operating point
+    variable nodesets {}
     variable sessions {}
 }
 
@@ -96,6 +97,19 @@ proc bench::break_loops {text ports table} {
     return [join $lines \n]
 }
 
+# the lines of a file that a deck includes, with the files that it includes in turn
+proc bench::Inline {path} {
+    set lines {}
+    foreach line [split [string trim [slurp $path]] \n] {
+        if {[regexp -nocase {^\.include\s+(\S+)} $line -> file]} {
+            lappend lines {*}[Inline [file join [file dirname $path] $file]]
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
 # a deck's circuit lines, its own includes written in, and its control lines
 proc bench::split_deck {path} {
     set body {}
@@ -110,7 +124,7 @@ proc bench::split_deck {path} {
         if {$inside} {
             lappend control $line
         } elseif {$word eq ".include" && [lindex $words 1] ne "hand.spice"} {
-            lappend body {*}[split [string trim [slurp [file join [file dirname $path] [lindex $words 1]]]] \n]
+            lappend body {*}[Inline [file join [file dirname $path] [lindex $words 1]]]
         } elseif {$word ni {.include .end}} {
             lappend body $line
         }
@@ -171,14 +185,15 @@ proc bench::same {a b} {
 # to a transient operating point (which can leave the settle timer on), is repeated with
 # the node voltages of the last good operating point as a nodeset, then with source
 # stepping alone, then with both
-proc bench::checked_op {name} {
+proc bench::checked_op {name body} {
     variable watched
-    return [list "destroy all" "op" "print [join [lmap node $watched {string cat v( $node )}]]" "print all > $name.state"]
+    set nodes [dict get $watched $body]
+    return [list "destroy all" "op" "print [join [lmap node $nodes {string cat v( $node )}]]" "print all > $name.state"]
 }
 
-proc bench::plausible {text} {
+proc bench::plausible {text body} {
     variable watched
-    foreach node $watched {
+    foreach node [dict get $watched $body] {
         if {![regexp -line "^v\\([string map {. \\.} $node]\\) = (\\S+)\$" $text -> volts] ||
             ![string is double -strict $volts] || $volts < 0.05 || $volts > 2.0} {
             return 0
@@ -187,9 +202,9 @@ proc bench::plausible {text} {
     return 1
 }
 
-proc bench::remember {name} {
+proc bench::remember {name body} {
     variable folder
-    variable nodeset
+    variable nodesets
     set path [file join $folder $name.state]
     if {![file readable $path]} {
         return
@@ -202,7 +217,7 @@ proc bench::remember {name} {
         }
     }
     if {[llength $lines]} {
-        set nodeset [list ".nodeset [join $lines]"]
+        dict set nodesets $body [list ".nodeset [join $lines]"]
     }
 }
 
@@ -306,8 +321,8 @@ proc bench::in_session {step} {
     set body [dict get $step body]
     if {[catch {
         set handle [prepare $step]
-        set text [pipe::send $handle [checked_op [dict get $step name]]]
-        if {![plausible $text]} {
+        set text [pipe::send $handle [checked_op [dict get $step name] $body]]
+        if {![plausible $text $body]} {
             error "bench: [dict get $step name]: the operating point is not plausible"
         }
         append text \n [pipe::send $handle [dict get $step commands]]
@@ -331,10 +346,10 @@ proc bench::in_batch {step header extra} {
     if {[dict get $step dve]} {
         lappend control {*}[dve_lines]
     }
-    lappend control {*}[checked_op [dict get $step name]] {*}[dict get $step commands] .endc
+    lappend control {*}[checked_op [dict get $step name] [dict get $step body]] {*}[dict get $step commands] .endc
     set body [with_code [dict get $bodies [dict get $step body]] [dict get $step code]]
     set text [spice::run $folder [deck $header $body $control $extra] -name [dict get $step name].sp]
-    if {![plausible $text]} {
+    if {![plausible $text [dict get $step body]]} {
         error "bench: [dict get $step name]: the operating point is not plausible"
     }
     return $text
@@ -367,7 +382,7 @@ proc bench::retry {step header attempts} {
     set text {}
     foreach extra $attempts {
         if {[catch {in_batch $step $header $extra} text] == 0} {
-            remember [dict get $step name]
+            remember [dict get $step name] [dict get $step body]
             return [list 1 $text]
         }
     }
@@ -375,15 +390,20 @@ proc bench::retry {step header attempts} {
 }
 
 proc bench::simulate {step} {
-    variable nodeset
+    variable nodesets
+    set body [dict get $step body]
     if {[catch {in_session $step} text] == 0} {
-        remember [dict get $step name]
+        remember [dict get $step name] $body
         return $text
     }
     set first $text
     set header [header_for [dict get $step conditions]]
     set source {.option gminsteps=0}
     set attempts [list [list $source]]
+    set nodeset {}
+    if {[dict exists $nodesets $body]} {
+        set nodeset [dict get $nodesets $body]
+    }
     if {[llength $nodeset]} {
         set attempts [list $nodeset [list $source] [concat $nodeset [list $source]]]
     }
@@ -399,6 +419,7 @@ proc bench::simulate {step} {
     if {[slurp $nominal] ne [slurp $header]} {
         set probe [dict merge $step [dict create name nominal_[dict get $step name] dve 0 commands {}]]
         if {[lindex [retry $probe $nominal [list {}]] 0]} {
+            set nodeset [dict get $nodesets $body]
             lassign [retry $step $header [list $nodeset [concat $nodeset [list $source]]]] found text
             if {$found} {
                 return $text
@@ -436,7 +457,8 @@ proc bench::measure_at {code} {
     variable search
     incr runs
     set name measure$runs
-    set text [simulate [step $name main $search $code 0 1 [concat [list "ac lin 1 1e-3 1e-3"] $resistors]]]
+    variable searched
+    set text [simulate [step $name $searched $search $code 0 1 [concat [list "ac lin 1 1e-3 1e-3"] $resistors]]]
     return [list $text [op_values $name $text]]
 }
 
@@ -529,6 +551,7 @@ proc bench::main {bench} {
     variable vectors
     variable resistors
     variable bodies
+    variable searched
     variable control
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
         if {![info exists ::env($name)]} {
@@ -576,18 +599,26 @@ proc bench::main {bench} {
         dict set roles $half [dict create out [net $core out$half] rep [net $core rep$half] \
             vg [net $core vg$half] fold [net $core fold$half] ea xch.xota.xea$half]
     }
-    set watched [list outp outn [net xch.xota.xcmfb sense] [net $core repp] [net $core repn] \
-        [net $core inp] [net $core inn]]
     set vectors [dve::vectors $elements $roles]
     set resistors [dve::resistor_lines $elements $roles]
 
-    # the excitation of the dve measure is in every deck, and off until a step switches it on
+    # the search runs on the bench's own deck where that holds the channel, and otherwise on
+    # the search deck. the excitation of the dve measure is in each deck that holds the
+    # channel, off until a step switches it on
     set excitation "idveexcite 0 [net $core inp] dc 0 ac 0"
     lassign [split_deck [file join $root benches $bench.sp]] body control
-    set bodies [dict create main [concat $body [list $excitation]]]
+    set bodies [dict create main $body]
     if {$bench eq "model"} {
         dict set bodies swing [lindex [split_deck [file join $root benches swing.sp]] 0]
     }
+    if {[lsearch -exact [lmap line $body {string trim $line}] [channel_line]] < 0} {
+        dict set bodies search [lindex [split_deck [file join $root benches search.sp]] 0]
+        set searched search
+    } else {
+        set searched main
+    }
+    dict set bodies $searched [concat [dict get $bodies $searched] [list $excitation]]
+    set watched [dict map {key lines} $bodies {watched_nodes $lines}]
 
     try {
         set trim [trim::search bench::ratio_at -alpha 0.3]
@@ -605,6 +636,24 @@ proc bench::main {bench} {
 proc bench::net {path name} {
     variable flat
     return [netlist::resolve $flat $path $name]
+}
+
+# the nodes of a body's first channel or amplifier that each operating point must hold inside
+# the window: its outputs, replica drains, common-mode sense node and input pair gates
+proc bench::watched_nodes {lines} {
+    variable database
+    set found [lsearch -inline -regexp -nocase $lines {^x\S*\s.*\s(ulura_channel|ulura_ota)\s*$}]
+    if {$found eq ""} {
+        error "bench: a deck of bench $::bench::name holds no channel or amplifier whose operating point can be checked"
+    }
+    set found [string trim $found]
+    set flat [netlist::flatten $database $found]
+    set top [string tolower [lindex $found 0]]
+    set ota [expr {[regexp -nocase {ulura_channel$} $found] ? "$top.xota" : $top}]
+    lmap {path net} [list $ota.xcore outp $ota.xcore outn $ota.xcmfb sense $ota.xcore repp \
+        $ota.xcore repn $ota.xcore inp $ota.xcore inn] {
+        netlist::resolve $flat $path $net
+    }
 }
 
 # a simulation that fails, or a figure that can't be made, ends the run with a non-zero exit
