@@ -191,6 +191,20 @@ proc bench::checked_op {name body} {
     return [list "destroy all" "op" "print [join [lmap node $nodes {string cat v( $node )}]]" "print all > $name.state"]
 }
 
+# the same check for a step of the dve measure, whose operating point comes with the ac run
+# of the resistor probes (keepopinfo keeps it as the plot op1), so it is solved once
+proc bench::checked_ac {name body} {
+    variable watched
+    set nodes [dict get $watched $body]
+    return [list "destroy all" "option keepopinfo" "ac lin 1 1e-3 1e-3" "setplot op1" \
+        "print [join [lmap node $nodes {string cat v( $node )}]]" "print all > $name.state" "setplot ac1"]
+}
+
+proc bench::checked {step} {
+    set command [expr {[dict get $step dve] ? "checked_ac" : "checked_op"}]
+    return [$command [dict get $step name] [dict get $step body]]
+}
+
 proc bench::plausible {text body} {
     variable watched
     foreach node [dict get $watched $body] {
@@ -321,7 +335,7 @@ proc bench::in_session {step} {
     set body [dict get $step body]
     if {[catch {
         set handle [prepare $step]
-        set text [pipe::send $handle [checked_op [dict get $step name] $body]]
+        set text [pipe::send $handle [checked $step]]
         if {![plausible $text $body]} {
             error "bench: [dict get $step name]: the operating point is not plausible"
         }
@@ -346,7 +360,7 @@ proc bench::in_batch {step header extra} {
     if {[dict get $step dve]} {
         lappend control {*}[dve_lines]
     }
-    lappend control {*}[checked_op [dict get $step name] [dict get $step body]] {*}[dict get $step commands] .endc
+    lappend control {*}[checked $step] {*}[dict get $step commands] .endc
     set body [with_code [dict get $bodies [dict get $step body]] [dict get $step code]]
     set text [spice::run $folder [deck $header $body $control $extra] -name [dict get $step name].sp]
     if {![plausible $text [dict get $step body]]} {
@@ -458,7 +472,7 @@ proc bench::measure_at {code} {
     incr runs
     set name measure$runs
     variable searched
-    set text [simulate [step $name $searched $search $code 0 1 [concat [list "ac lin 1 1e-3 1e-3"] $resistors]]]
+    set text [simulate [step $name $searched $search $code 0 1 $resistors]]
     return [list $text [op_values $name $text]]
 }
 

@@ -48,7 +48,7 @@ proc pipe::start {folder deck args} {
     fconfigure $channel -buffering line -translation lf
     set handle pipe[incr count]
     set sessions($handle) [dict create channel $channel path $path log [file rootname $path].log \
-        marker 0 ops 0]
+        marker 0]
     set log [::open [dict get $sessions($handle) log] w]
     close $log
     if {[catch {Ask $handle {}} message options]} {
@@ -121,9 +121,6 @@ proc pipe::Ask {handle statement} {
     set number [dict get $session marker]
     dict set sessions($handle) marker [incr number]
     set marker "ulura_pipe_[pid]_$number"
-    if {[regexp -nocase -line {^\s*\.?op\s*$} $statement]} {
-        dict set sessions($handle) ops 1
-    }
     if {[catch {
         if {$statement ne ""} {
             puts $channel $statement
@@ -157,12 +154,8 @@ proc pipe::Ask {handle statement} {
         set what [expr {$statement eq "" ? "read its deck" : "answered '[string range $statement 0 200]'"}]
         error "pipe: ngspice ended before it $what on [dict get $session path]\n$text\n$ended"
     }
-    set patterns $spice::voiding
-    if {[dict get $sessions($handle) ops]} {
-        lappend patterns {transient op finished}
-    }
     foreach line [split $text \n] {
-        foreach pattern $patterns {
+        foreach pattern $spice::voiding {
             if {[regexp -nocase $pattern $line]} {
                 error "spice: [dict get $session path]: $line"
             }

@@ -20,7 +20,7 @@ foreach name {channel cmrr power startup function steps settle_swing review_op} 
 proc report::ota {code} {
     # the ratio and the gain come from one run, with the excitation switched off before the
     # gain is taken, because most of a run's time goes into reading the circuit
-    lassign [bench::run_final $code main [concat [list "ac lin 1 1e-3 1e-3"] $bench::resistors \
+    lassign [bench::run_final $code main [concat $bench::resistors \
         [list "alter idveexcite acmag=0"] $bench::control] 1] name text
     set values [bench::figures $text]
     set held [dve::measure $bench::elements [bench::op_values $name $text] $bench::roles]

@@ -2,6 +2,8 @@ package require Tcl 8.6
 
 namespace eval spice {
     namespace export run
+    # lines that void a run. ngspice falls back to a transient operating point where no other
+    # method converges, which can leave a latch such as the settle timer set
     variable voiding {
         {(^|\s)error(\s|:|$)}
         {timestep too small}
@@ -13,6 +15,7 @@ namespace eval spice {
         {unable to open}
         {no such command}
         {too (few|many) parameters for subcircuit}
+        {transient op finished}
     }
 }
 
@@ -54,12 +57,8 @@ proc spice::run {folder deck args} {
         }
     }
 
-    set patterns $voiding
-    if {[regexp -nocase -line {^\s*\.?op\s*$} $deck]} {
-        lappend patterns {transient op finished}
-    }
     foreach line [split $output \n] {
-        foreach pattern $patterns {
+        foreach pattern $voiding {
             if {[regexp -nocase $pattern $line]} {
                 error "spice: $path: $line"
             }

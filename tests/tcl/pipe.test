@@ -84,7 +84,17 @@ test pipe-2.6 {a process that ends before its answer fails} -body {
     pipe::start $scratch $divider -ngspice $fake
 } -returnCodes error -match glob -result {pipe: ngspice ended before it read its deck*half an answer*}
 
-test pipe-2.7 {a block with no end is refused before it is sent} -body {
+test pipe-2.7 {an operating point found by ngspice's transient fallback voids the answer} -body {
+    set fake [fakeNgspice fallback.sh {while read line; do
+  case "$line" in
+    echo*) echo "Transient op finished successfully"; echo "${line#echo }";;
+    quit) exit 0;;
+  esac
+done}]
+    pipe::start $scratch $divider -ngspice $fake
+} -returnCodes error -match glob -result {spice: *Transient op finished*}
+
+test pipe-2.8 {a block with no end is refused before it is sent} -body {
     pipe::statements {{foreach x 1 2} {echo $x}}
 } -returnCodes error -match glob -result {pipe: a block has no end*}
 
