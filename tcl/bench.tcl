@@ -450,8 +450,9 @@ proc bench::op_values {name text} {
     variable vectors
     set listed {}
     foreach line [split [slurp [file join $folder $name.state]] \n] {
-        if {[regexp {^(\S+) = (\S+)$} $line -> vector value]} {
-            dict set listed [string tolower $vector] $value
+        set at [string first " = " $line]
+        if {$at > 0} {
+            dict set listed [string tolower [string range $line 0 $at-1]] [string range $line $at+3 end]
         }
     }
     set lines {}
