@@ -11,11 +11,28 @@ rsn 0 inn 20k
 
 * in the intended state the resistor branch carries the same current as the diode branch, so a
 * start-up injector that stays on shows up as their difference. the outputs are read as their
-* extremes over a window after each ramp, with steps short enough to keep an oscillation
+* extremes over a window after each ramp, with steps short enough to keep an oscillation:
+* at most 0.2 us inside each window, near a twentieth of the fastest loop's period, so that
+* gear does not damp an oscillation away there, and up to 2 us elsewhere. ngspice has one
+* longest step for a whole run, so a sine and a cosine at 0.5 mhz on two isolated unit
+* capacitors, on from 20 us before each window, hold gear's truncation-error step near
+* 0.15 us inside the windows, and the control section voids a run with a longer one there
+bpaces paces 0 v = ((time > 2.38m && time < 2.9m) || time > 6.98m) ? sin(3.1415926536e6*time) : 0
+bpacec pacec 0 v = ((time > 2.38m && time < 2.9m) || time > 6.98m) ? cos(3.1415926536e6*time) : 0
+cpaces paces 0 1
+cpacec pacec 0 1
 .option method=gear
 .control
 save outp outn xch.vcm xch.xota.repp xch.xota.repn @r.xch.xbias.xrref.rbody[i] @m.xch.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
-tran 0.2u 7.5m 0 0.2u uic
+tran 0.2u 7.5m 0 2u uic
+let last = length(time)-1
+let early = time[0,last-1]
+let late = time[1,last]
+let inside = ((early ge 2.4m) and (late le 2.9m)) or (early ge 7m)
+let window_step_us = 1e6*vecmax((late-early)*inside)
+if window_step_us gt 0.2
+  echo error: a step of $&window_step_us us inside a read window
+end
 let iref = abs(@r.xch.xbias.xrref.rbody[i])
 let imirror = abs(@m.xch.xbias.xmn1.msky130_fd_pr__nfet_01v8[id])
 let vocm = (v(outp)+v(outn))/2-v(xch.vcm)

@@ -12,14 +12,28 @@ rsp sp inp 20k
 rsn sn inn 22k
 .include preamble.spice
 
-* steps of at most 0.2 us, near a twentieth of the fastest loop's period, so gear does not
-* damp an oscillation away (trapezoidal integration at 0.1 us gave the same figures). the
-* settle switches open near 1.5 ms, and each step is read from 100 us to 200 us after it,
-* when a loop with its margin has long settled
+* steps of at most 0.2 us from the quiet window on, near a twentieth of the fastest loop's
+* period, so gear does not damp an oscillation away (trapezoidal integration at 0.1 us gave the
+* same figures), and up to 2 us before it. the settle switches open near 1.5 ms, and each step
+* is read from 100 us to 200 us after it, when a loop with its margin has long settled.
+* ngspice has one longest step for a whole run, so a sine and a cosine at 0.5 mhz on two
+* isolated unit capacitors, on from 20 us before the quiet window, hold gear's truncation-error
+* step near 0.15 us there, and the control section voids a run with a longer one
+bpaces paces 0 v = (time > 2.08m) ? sin(3.1415926536e6*time) : 0
+bpacec pacec 0 v = (time > 2.08m) ? cos(3.1415926536e6*time) : 0
+cpaces paces 0 1
+cpacec pacec 0 1
 .option method=gear
 .control
 save outp outn
-tran 0.2u 3.2m 0 0.2u uic
+tran 0.2u 3.2m 0 2u uic
+let last = length(time)-1
+let early = time[0,last-1]
+let late = time[1,last]
+let window_step_us = 1e6*vecmax((late-early)*(early ge 2.1m))
+if window_step_us gt 0.2
+  echo error: a step of $&window_step_us us inside a read window
+end
 let outcm = (v(outp)+v(outn))/2
 let outdm = v(outp)-v(outn)
 wrdata steps.dat outcm outdm
