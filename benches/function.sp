@@ -14,7 +14,14 @@ rsn sn inn 20k
 .include preamble.spice
 
 * the same power-up runs twice, with and without the tone, so that the start-up drift and the
-* common-mode tone drop out of the difference. single-bin fourier terms over five 20 hz periods
+* common-mode tone drop out of the difference. single-bin fourier terms over five 20 hz periods,
+* read on a 20 us grid. steps are up to 100 us, 200 a period of the 50 hz tone, except in the
+* first 10 ms, where the channel powers up and its settle switches open: a sine and a cosine on
+* two isolated unit capacitors hold gear's truncation-error step near 20 us there, as before
+bpaces paces 0 v = (time < 10m) ? sin(3.2e4*time) : 0
+bpacec pacec 0 v = (time < 10m) ? cos(3.2e4*time) : 0
+cpaces paces 0 1
+cpacec pacec 0 1
 .option method=gear
 .control
 ac lin 1 1k 1k
@@ -22,7 +29,7 @@ let ac_db = db(v(outp)-v(outn))
 ac lin 1 20 20
 let ac_db = db(v(outp)-v(outn))
 save sp sn outp outn xch.gp xch.gn xch.vcm
-tran 20u 270m uic
+tran 20u 270m 0 100u uic
 linearize v(sp) v(sn) v(outp) v(outn) v(xch.gp) v(xch.gn)
 set toneplot = $curplot
 let outcm = (v(outp)+v(outn))/2
@@ -33,7 +40,7 @@ meas tran output_cm_settle_v find outcm at=2m
 meas tran input_cm_settle_v find incm at=2m
 alterparam tone=0
 reset
-tran 20u 270m uic
+tran 20u 270m 0 100u uic
 linearize v(outp) v(outn)
 set quietplot = $curplot
 let input = {$toneplot}.v(sp)-{$toneplot}.v(sn)

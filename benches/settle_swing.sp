@@ -16,10 +16,11 @@ rsp sp inp 20k
 rsn sn inn 20k
 .include preamble.spice
 
+* steps of up to 100 us; the complexes' corners are breakpoints of their source
 .option method=gear
 .control
 save outp outn
-tran 50u 1.65 0 50u uic
+tran 50u 1.65 0 100u uic
 let vd = v(outp)-v(outn)
 meas tran before avg vd from=60m to=85m
 meas tran after avg vd from=1625m to=1650m
