@@ -176,15 +176,8 @@ proc bench::same {a b} {
     expr {abs([dict get $a vdd] - [dict get $b vdd]) < 1e-9 && abs([dict get $a temp] - [dict get $b temp]) < 1e-9}
 }
 
-# gmin stepping can land the kit's behavioural poly resistors on a state tens of kilovolts
-# away, source stepping alone sometimes fails, and the closed channel also has a latched dc
-# solution with its outputs within 20 mv of vss and its inputs near vdd. each run therefore
-# opens with an operating point whose outputs, replica drains, sense node and amplifier inputs
-# must lie between 50 mv and 2 v. the window is no tighter, because a planted fault must still
-# run to its failing figure. a run that fails the check, or falls back
-# to a transient operating point (which can leave the settle timer on), is repeated with
-# the node voltages of the last good operating point as a nodeset, then with source
-# stepping alone, then with both
+# the operating point that opens each step, with the watched nodes printed for the check of
+# simulate and every node voltage listed for a later nodeset
 proc bench::checked_op {name body} {
     variable watched
     set nodes [dict get $watched $body]
@@ -403,6 +396,15 @@ proc bench::retry {step header attempts} {
     return [list 0 $text]
 }
 
+# gmin stepping can land the kit's behavioural poly resistors on a state tens of kilovolts
+# away, source stepping alone sometimes fails, and the closed channel also has a latched dc
+# solution with its outputs within 20 mv of vss and its inputs near vdd. each step therefore
+# opens with an operating point whose outputs, replica drains, sense node and amplifier inputs
+# must lie between 50 mv and 2 v. the window is no tighter, because a planted fault must still
+# run to its failing figure. a step that fails the check, or falls back to a transient
+# operating point (which can leave the settle timer on), is repeated as a deck of its own with
+# the node voltages of the last good operating point as a nodeset, then with source stepping
+# alone, then with both
 proc bench::simulate {step} {
     variable nodesets
     set body [dict get $step body]
@@ -429,10 +431,10 @@ proc bench::simulate {step} {
     # a mismatch sample can send the kit's behavioural poly resistors to overflow in the first
     # iterations whatever the stepping. the same circuit without mismatch then lends its node
     # voltages as a nodeset, once
-    set nominal [header_for [dict get $step conditions] 1]
-    if {[slurp $nominal] ne [slurp $header]} {
+    if {[regexp -line {^\.param MC_MM_SWITCH=1$} [slurp $header]]} {
         set probe [dict merge $step [dict create name nominal_[dict get $step name] dve 0 commands {}]]
-        if {[lindex [retry $probe $nominal [list {}]] 0]} {
+        if {[lindex [retry $probe [header_for [dict get $step conditions] 1] [list {}]] 0] &&
+            [dict exists $nodesets $body]} {
             set nodeset [dict get $nodesets $body]
             lassign [retry $step $header [list $nodeset [concat $nodeset [list $source]]]] found text
             if {$found} {

@@ -60,5 +60,62 @@ test bench-2.2 {the channel instance stands in one file} -body {
     set found
 } -result preamble.spice
 
+# the retries of a step whose session fails, with the batch runner standing in for ngspice:
+# every attempt's extra lines are recorded, and an attempt passes when it holds the lines given
+proc retries {nodeset mismatch passing} {
+    global scratch
+    source $::driver
+    namespace eval bench {
+        variable name test
+        variable upper {}
+        variable watched {main {outp}}
+        variable bodies {main {{.param code=8}}}
+        variable vectors {}
+        variable conditions {vdd 1.5 temp 27}
+    }
+    set bench::folder [file join $scratch retries]
+    file delete -force $bench::folder
+    file mkdir $bench::folder
+    set bench::header [writeScratch retries/header.spice \
+        ".param MC_MM_SWITCH=$mismatch\n.temp 27\n.param vdd=1.5\n"]
+    set bench::nodesets [expr {$nodeset ? {main {{.nodeset v(outp)=0.6}}} : {}}]
+    set ::env(SIGNOFF_NETLIST) $bench::header
+    set ::tried {}
+    set ::passing $passing
+    proc bench::in_session {step} {
+        error "the session failed"
+    }
+    proc spice::run {folder deck args} {
+        set extra [lmap line [split $deck \n] {
+            if {![regexp {^\.(nodeset|option gminsteps)} $line]} continue
+            set line
+        }]
+        set nominal [regexp {nominal_} $deck]
+        lappend ::tried [list $nominal $extra]
+        if {$nominal || $extra eq $::passing} {
+            regexp -line {^print all > (\S+)$} $deck -> state
+            set channel [open [file join $folder $state] w]
+            puts $channel "outp = 6.000000e-01"
+            close $channel
+            return "v(outp) = 6.000000e-01"
+        }
+        error "spice: no convergence"
+    }
+    catch {bench::simulate [bench::step final1 main {vdd 1.5 temp 27} 8 1 0 {}]} result
+    return $::tried
+}
+
+test bench-3.1 {with no nodeset remembered, a failed session is retried with source stepping} -body {
+    retries 0 0 {{.option gminsteps=0}}
+} -result {{0 {{.option gminsteps=0}}}}
+
+test bench-3.2 {with a nodeset, the retries take it, then source stepping, then both} -body {
+    retries 1 0 none
+} -result {{0 {{.nodeset v(outp)=0.6}}} {0 {{.option gminsteps=0}}} {0 {{.nodeset v(outp)=0.6} {.option gminsteps=0}}}}
+
+test bench-3.3 {a mismatch sample that fails every method borrows the nominal circuit's nodes once} -body {
+    lrange [retries 0 1 none] 1 end
+} -result {{1 {}} {0 {{.nodeset v(outp)=6.000000e-01}}} {0 {{.nodeset v(outp)=6.000000e-01} {.option gminsteps=0}}}}
+
 file delete -force $scratch
 cleanupTests
