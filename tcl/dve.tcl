@@ -17,7 +17,10 @@ proc dve::parse {text {source listing}} {
         if {$line eq ""} {
             continue
         }
-        if {[regexp {^(\S+)\s*=\s*(\S+)$} $line -> name value]} {
+        # a well-formed line passes one expression; any other is judged by the checks below
+        if {[regexp {^(\S+)\s*=\s*([-+]?[0-9]+(?:\.[0-9]*)?[eE][-+]?[0-9]{2,3})$} $line -> name value]} {
+            dict set values [string tolower $name] [expr {double($value)}]
+        } elseif {[regexp {^(\S+)\s*=\s*(\S+)$} $line -> name value]} {
             set name [string tolower $name]
             if {[regexp -nocase {^[-+]?(nan|inf)} $value]} {
                 error "dve: $source line $number: $name is $value"
