@@ -105,13 +105,13 @@ Each loop is shown stable twice at every corner. The loop bench breaks it where 
 |---|---|
 | circuits/ | one SPICE subcircuit per block: ota_core, error_amp, cmfb, trim_dac, bias, settle, pseudo_res, and the upper levels ota and channel |
 | layout/ | `ota_core.tcl`, the Magic script that draws the OTA core from the kit's device generators |
-| benches/ | plain ngspice decks, one per bench, each including `preamble.spice`, the channel as every bench drives it (trim code, instance, nodeset and output loads) |
+| benches/ | plain ngspice decks, one per bench, each including `preamble.spice`, the channel as every bench drives it (trim code, instance, nodeset and output loads), and `search.sp`, the channel for the trim search of the swing bench, whose own deck holds the open-loop copy alone |
 | tcl/ | the bench driver `bench.tcl`, which runs the trim search and then the bench's deck with the code held in one ngspice process and for the loop bench inserts the loop breaks, one report procedure per bench, the ngspice runners (batch and pipe mode), the DVE ratio measurement from operating points, the trim search, the loop gain and margin from double injection and the swing figures |
 | tests/ | tcltest cases for the measurements, the search and the model, the model's testbench in tests/model, their inputs in tests/cases, and planted faults in tests/faults |
 | signoff/ | the sign-off configurations (the channel, and the drawn core alone), the locked limits and the pending list |
 | model/ | the real-number SystemVerilog model of the channel and the top that measures it |
-| scripts/ | the README and datasheet tables, the datasheet plots, the model's long records, the design-review runs, and `layout_png.py`, which draws doc/ota_core_layout.png |
-| doc/ | the datasheet and its plots, design notes, the design review and recorded review runs |
+| scripts/ | the README and datasheet tables, the datasheet plots, the model's long records, the design-review runs, the runs a sign-off makes of each bench and the CPU of one run, and `layout_png.py`, which draws doc/ota_core_layout.png |
+| doc/ | the datasheet and its plots, design notes, the design review, recorded review runs and the CI cost of each bench |
 
 ## Running
 
