@@ -107,9 +107,10 @@ proc pipe::stop {handle} {
     Finish $handle
 }
 
-# the answer to one statement, less ngspice's echo of what it read. an answer that holds a
-# line of the voiding patterns, ends before its marker or holds the marker inside another
-# line is an error
+# the answer to one statement, less ngspice's echo of what it read: the first line it reads
+# alone, each later statement after its prompt "ngspice N -> ", and a block's further lines
+# after "> ". an answer that holds a line of the voiding patterns, ends before its marker or
+# holds the marker inside another line is an error
 proc pipe::Ask {handle statement} {
     variable sessions
     variable longest
