@@ -13,9 +13,12 @@ proc report::figures {code} {
     return $text
 }
 
-foreach name {channel cmrr power startup function steps settle_swing review_op} {
-    interp alias {} report::$name {} report::figures
-}
+# the benches whose deck prints every figure that they report
+apply {{} {
+    foreach name {channel cmrr power startup function steps settle_swing review_op} {
+        interp alias {} ::report::$name {} ::report::figures
+    }
+}}
 
 proc report::ota {code} {
     # the ratio and the gain come from one run, with the excitation switched off before the
