@@ -1,7 +1,5 @@
 Ulura channel from power-up: an ecg-band tone under the 50 hz common-mode tone
 .include hand.spice
-.param code=8
-.include trim.spice
 .param tone=0.5m
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
@@ -13,13 +11,17 @@ vsp sp cm dc 0 ac 0.5 sin(0 {tone} 20 10m)
 vsn sn cm dc 0 ac -0.5 sin(0 {-tone} 20 10m)
 rsp sp inp 20k
 rsn sn inn 20k
-xch vdd 0 inp inn outp outn trim3 trim2 trim1 trim0 ulura_channel
-.nodeset v(outp)={0.4*vdd} v(outn)={0.4*vdd} v(xch.xota.xcmfb.sense)={0.4*vdd} v(xch.xota.repp)={0.4*vdd} v(xch.xota.repn)={0.4*vdd}
-clp outp 0 1p
-cln outn 0 1p
+.include preamble.spice
 
 * the same power-up runs twice, with and without the tone, so that the start-up drift and the
-* common-mode tone drop out of the difference. single-bin fourier terms over five 20 hz periods
+* common-mode tone drop out of the difference. single-bin fourier terms over five 20 hz periods,
+* read on a 20 us grid. steps are up to 100 us, 200 a period of the 50 hz tone, except in the
+* first 10 ms, where the channel powers up and its settle switches open: a sine and a cosine on
+* two isolated unit capacitors hold gear's truncation-error step near 20 us there, as before
+bpaces paces 0 v = (time < 10m) ? sin(3.2e4*time) : 0
+bpacec pacec 0 v = (time < 10m) ? cos(3.2e4*time) : 0
+cpaces paces 0 1
+cpacec pacec 0 1
 .option method=gear
 .control
 ac lin 1 1k 1k
@@ -27,7 +29,10 @@ let ac_db = db(v(outp)-v(outn))
 ac lin 1 20 20
 let ac_db = db(v(outp)-v(outn))
 save sp sn outp outn overload vdd xch.gp xch.gn xch.vcm
-tran 20u 270m uic
+tran 20u 270m 0 100u uic
+meas tran function_flag_v max v(overload) from=10m to=270m
+let function_flag = function_flag_v gt 0.5*v(vdd)[length(time)-1]
+print function_flag
 linearize v(sp) v(sn) v(outp) v(outn) v(xch.gp) v(xch.gn)
 set toneplot = $curplot
 let outcm = (v(outp)+v(outn))/2
@@ -36,12 +41,9 @@ meas tran output_cm_v avg outcm from=20m to=270m
 meas tran input_cm_v avg incm from=20m to=270m
 meas tran output_cm_settle_v find outcm at=5m
 meas tran input_cm_settle_v find incm at=5m
-meas tran function_flag_v max v(overload) from=10m to=270m
-let function_flag = function_flag_v gt 0.5*v(vdd)[0]
-print function_flag
 alterparam tone=0
 reset
-tran 20u 270m uic
+tran 20u 270m 0 100u uic
 linearize v(outp) v(outn)
 set quietplot = $curplot
 let input = {$toneplot}.v(sp)-{$toneplot}.v(sn)

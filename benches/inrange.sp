@@ -1,7 +1,5 @@
 Ulura channel overload flag on an in-range signal: 0.72 vpp differential output under the common-mode tone
 .include hand.spice
-.param code=8
-.include trim.spice
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
 * 100 mvpp common mode at 50 hz, peak at 6 ms and trough at 16 ms, and 7.2 mvpp differential at
@@ -13,11 +11,7 @@ vsp sp cm dc 0 sin(0 1.8m 1k 4m)
 vsn sn cm dc 0 sin(0 -1.8m 1k 4m)
 rsp sp inp 20k
 rsn sn inn 20k
-xch vdd 0 inp inn outp outn trim3 trim2 trim1 trim0 settle overload ulura_channel
-vtie settle overload dc 0
-.nodeset v(outp)={0.4*vdd} v(outn)={0.4*vdd} v(xch.xota.xcmfb.sense)={0.4*vdd} v(xch.xota.repp)={0.4*vdd} v(xch.xota.repn)={0.4*vdd}
-clp outp 0 1p
-cln outn 0 1p
+.include preamble.spice
 
 .option method=gear
 .control

@@ -1,18 +1,12 @@
 Ulura channel with one electrode loose and the 50 hz common-mode tone on the other, overload tied to settle
 .include hand.spice
-.param code=8
-.include trim.spice
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
 * the positive electrode's source is 10 gohm from the start, the negative one carries 100 mvpp
 vsn sn 0 dc 0 sin(0 50m 50)
 rsp 0 inp 10g
 rsn sn inn 20k
-xch vdd 0 inp inn outp outn trim3 trim2 trim1 trim0 settle overload ulura_channel
-vtie settle overload dc 0
-.nodeset v(outp)={0.4*vdd} v(outn)={0.4*vdd} v(xch.xota.xcmfb.sense)={0.4*vdd} v(xch.xota.repp)={0.4*vdd} v(xch.xota.repn)={0.4*vdd}
-clp outp 0 1p
-cln outn 0 1p
+.include preamble.spice
 
 * closures are counted from the switch gate after the power-up release, and the
 * shortest time between two of them is read edge by edge

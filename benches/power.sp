@@ -1,23 +1,18 @@
 Ulura channel supply power after power-up
 .include hand.spice
-.param code=8
-.include trim.spice
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
 * electrodes and load
 rsp 0 inp 20k
 rsn 0 inn 20k
-xch vdd 0 inp inn outp outn trim3 trim2 trim1 trim0 ulura_channel
-.nodeset v(outp)={0.4*vdd} v(outn)={0.4*vdd} v(xch.xota.xcmfb.sense)={0.4*vdd} v(xch.xota.repp)={0.4*vdd} v(xch.xota.repn)={0.4*vdd}
-clp outp 0 1p
-cln outn 0 1p
+.include preamble.spice
 
 * trapezoidal integration misreads the supply current after a ramp, so gear is used
 .option method=gear
 .control
-tran 2u 3m uic
-meas tran supply_a avg i(vdd) from=2.5m to=3m
-meas tran supply_v find v(vdd) at=3m
+tran 2u 5.5m uic
+meas tran supply_a avg i(vdd) from=5m to=5.5m
+meas tran supply_v find v(vdd) at=5.5m
 let power_uw = -supply_a*supply_v*1e6
 print power_uw
 .endc

@@ -1,7 +1,5 @@
 Ulura channel recovery with overload tied to settle: differential step, common-mode step, supply move
 .include hand.spice
-.param code=8
-.include trim.spice
 .param dm=0 cm=0 move=0
 
 * supply: the corner's level, or with move=1 1.6 v falling to 1.3 v from 8 ms to 18 ms
@@ -15,11 +13,7 @@ vsp sp cm dc 0 pwl(0 0 8m 0 8.002m {dm/2}) sin(0 {move*0.25m} 1k)
 vsn sn cm dc 0 pwl(0 0 8m 0 8.002m {-dm/2})
 rsp sp inp 20k
 rsn sn inn 20k
-xch vdd 0 inp inn outp outn trim3 trim2 trim1 trim0 settle overload ulura_channel
-vtie settle overload dc 0
-.nodeset v(outp)={0.4*vdd} v(outn)={0.4*vdd} v(xch.xota.xcmfb.sense)={0.4*vdd} v(xch.xota.repp)={0.4*vdd} v(xch.xota.repn)={0.4*vdd}
-clp outp 0 1p
-cln outn 0 1p
+.include preamble.spice
 
 * each figure is the time from the event until the last sample outside its band, so a channel
 * that never returns reads the length of the run after the event. the common-mode bands also

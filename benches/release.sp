@@ -1,7 +1,5 @@
 Ulura channel released at the trough of the 50 hz common-mode tone, read at the next peak
 .include hand.spice
-.param code=8
-.include trim.spice
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
 * the electrodes sit at the tone's trough until 4 ms, after every corner's power-up release, and
@@ -11,11 +9,7 @@ vsp sp cm dc 0
 vsn sn cm dc 0
 rsp sp inp 20k
 rsn sn inn 20k
-xch vdd 0 inp inn outp outn trim3 trim2 trim1 trim0 settle overload ulura_channel
-vtie settle overload dc 0
-.nodeset v(outp)={0.4*vdd} v(outn)={0.4*vdd} v(xch.xota.xcmfb.sense)={0.4*vdd} v(xch.xota.repp)={0.4*vdd} v(xch.xota.repn)={0.4*vdd}
-clp outp 0 1p
-cln outn 0 1p
+.include preamble.spice
 
 .option method=gear
 .control

@@ -1,22 +1,16 @@
 Ulura channel after a 1 ms settle pulse during a 10 hz tone
 .include hand.spice
-.param code=8
-.include trim.spice
-.param pulse=0
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
 * 1 mvpp differential at 10 hz from 4 ms, after the power-up release, so that neither run keeps
-* a part of the tone on its capacitors. the pin falls as the tone falls through zero at 54 ms.
-* the pulse adds to the tied flag, as an soc's own request would be or-ed with it
+* a part of the tone on its capacitors. the settle request ends as the tone falls through zero
+* at 54 ms
 vsp sp 0 dc 0 sin(0 0.25m 10 4m)
 vsn sn 0 dc 0 sin(0 -0.25m 10 4m)
 rsp sp inp 20k
 rsn sn inn 20k
-xch vdd 0 inp inn outp outn trim3 trim2 trim1 trim0 settle overload ulura_channel
-vtie settle overload dc 0 pwl(0 0 53m 0 53.002m {pulse*vdd} 54m {pulse*vdd} 54.002m 0)
-.nodeset v(outp)={0.4*vdd} v(outn)={0.4*vdd} v(xch.xota.xcmfb.sense)={0.4*vdd} v(xch.xota.repp)={0.4*vdd} v(xch.xota.repn)={0.4*vdd}
-clp outp 0 1p
-cln outn 0 1p
+.include preamble.spice
+.param request_from=53m request_to=54m
 
 * the same power-up with and without the pulse. from 5 ms after the pin falls the pulsed output
 * is fitted to the undisturbed one as gain times it plus a baseline that drifts, because at ff_hot
@@ -27,7 +21,7 @@ save outp outn overload xch.released
 tran 1u 79m 0 20u uic
 linearize v(outp) v(outn)
 set reference = $curplot
-alterparam pulse=1
+alterparam request=1
 reset
 tran 1u 79m 0 20u uic
 linearize v(outp) v(outn) v(overload) v(xch.released)

@@ -1,7 +1,5 @@
 Ulura channel start-up after a fast, a 1 ms and a 10 ms supply ramp
 .include hand.spice
-.param code=8
-.include trim.spice
 * a 1 us ramp, 1 ms off, a 1 ms ramp, 1 ms off, a 10 ms ramp. each window opens at least
 * 0.5 ms after the settle switches of its ramp at every corner
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd} 5.4m {vdd} 5.41m 0 6.4m 0 7.4m {vdd} 12.4m {vdd} 12.41m 0 13.4m 0 23.4m {vdd})
@@ -9,19 +7,32 @@ vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd} 5.4m {vdd} 5.41m 0 6.4m 0 7.4m {vdd} 12.4m {
 * electrodes and load
 rsp 0 inp 20k
 rsn 0 inn 20k
-xch vdd 0 inp inn outp outn trim3 trim2 trim1 trim0 settle overload ulura_channel
-vtie settle overload dc 0
-.nodeset v(outp)={0.4*vdd} v(outn)={0.4*vdd} v(xch.xota.xcmfb.sense)={0.4*vdd} v(xch.xota.repp)={0.4*vdd} v(xch.xota.repn)={0.4*vdd}
-clp outp 0 1p
-cln outn 0 1p
+.include preamble.spice
 
 * in the intended state the resistor branch carries the same current as the diode branch, so a
 * start-up injector that stays on shows up as their difference. the outputs are read as their
-* extremes over a window after each ramp, with steps short enough to keep an oscillation
+* extremes over a window after each ramp, with steps short enough to keep an oscillation:
+* at most 0.2 us inside each window, near a twentieth of the fastest loop's period, so that
+* gear does not damp an oscillation away there, and up to 2 us elsewhere. ngspice has one
+* longest step for a whole run, so a sine and a cosine at 0.5 mhz on two isolated unit
+* capacitors, on from 20 us before each window, hold gear's truncation-error step near
+* 0.15 us inside the windows, and the control section voids a run with a longer one there
+bpaces paces 0 v = (time > 4.88m && time < 5.4m || time > 11.88m && time < 12.4m || time > 27.48m) ? sin(3.1415926536e6*time) : 0
+bpacec pacec 0 v = (time > 4.88m && time < 5.4m || time > 11.88m && time < 12.4m || time > 27.48m) ? cos(3.1415926536e6*time) : 0
+cpaces paces 0 1
+cpacec pacec 0 1
 .option method=gear
 .control
-save outp outn vdd xch.released xch.gp xch.gn xch.vcm xch.xota.repp xch.xota.repn @r.xch.xbias.xrref.rbody[i] @m.xch.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
-tran 0.2u 28m 0 0.2u uic
+save outp outn xch.vcm xch.released xch.gp xch.gn xch.xota.repp xch.xota.repn @r.xch.xbias.xrref.rbody[i] @m.xch.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+tran 0.2u 28m 0 2u uic
+let last = length(time)-1
+let early = time[0,last-1]
+let late = time[1,last]
+let inside = (early ge 4.9m and late le 5.4m) or (early ge 11.9m and late le 12.4m) or (early ge 27.5m)
+let window_step_us = 1e6*vecmax((late-early)*inside)
+if window_step_us gt 0.2
+  echo error: a step of $&window_step_us us inside a read window
+end
 let iref = abs(@r.xch.xbias.xrref.rbody[i])
 let imirror = abs(@m.xch.xbias.xmn1.msky130_fd_pr__nfet_01v8[id])
 let vocm = (v(outp)+v(outn))/2-v(xch.vcm)
