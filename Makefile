@@ -6,7 +6,7 @@ BENCH ?= channel
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: main test tcl-test signoff layout layout_png hand review review-crossings review-endcodes model-records datasheet clean
+.PHONY: main test tcl-test signoff layout layout_png hand review review-crossings review-endcodes review-ramp model-records datasheet clean
 
 # the channel at the typical corner, with the trim search, printing its figures
 main:
@@ -59,6 +59,10 @@ review-crossings:
 
 review-endcodes:
 	tclsh scripts/review_held.tcl endcodes
+
+# the 100 ms supply ramp at every corner, recorded in doc/review/ramp100.txt
+review-ramp:
+	tclsh scripts/review_ramp.tcl
 
 # thd and long noise records on the real-number model, typical corner
 model-records:

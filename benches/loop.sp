@@ -9,7 +9,7 @@ rsn 0 inn 20k
 
 * settle state: the switch gate is held through 1 kohm (a conductance of zero until then) at
 * gate levels from on to off, which spans the band each corner's timer passes on its rise
-ghold xch.xsettle.y1 hold xch.xsettle.y1 hold 0
+ghold xch.released hold xch.released hold 0
 vhold hold 0 dc 0
 
 * the bench driver puts a series source vbreak and a shunt source ibreak at each break, and

@@ -13,7 +13,7 @@ rsn sn inn 20k
 .option method=gear
 .control
 save overload vdd xch.released
-tran 1u 60m 0 10u uic
+tran 1u 60m 0 20u uic
 linearize v(xch.released) v(overload) v(vdd)
 meas tran power_up when v(xch.released)=0.6 rise=1
 let open = (v(xch.released) gt 0.6) * (time gt power_up)

@@ -23,7 +23,7 @@ rsn sn inn 20k
 save outp outn overload xch.vcm vdd xch.xota.xcore.tail
 alterparam dm=0.1
 reset
-tran 1u 20m 0 10u uic
+tran 1u 20m 0 20u uic
 let vd = v(outp)-v(outn)
 meas tran dm_base avg vd from=6.5m to=7.9m
 let bad = abs(vd-dm_base) gt 0.01
@@ -33,7 +33,7 @@ print dm_recovery_ms
 alterparam dm=0
 alterparam cm=0.2
 reset
-tran 1u 20m 0 10u uic
+tran 1u 20m 0 20u uic
 let headroom = v(vdd)-v(xch.xota.xcore.tail)
 let bad = (abs((v(outp)+v(outn))/2-v(xch.vcm)) gt 0.02) + (headroom lt 0.08)
 let cm_recovery_ms = 1000*(vecmax(time*(bad gt 0))-8m)
@@ -43,7 +43,7 @@ print cm_recovery_ms cm_tail_v
 alterparam cm=0
 alterparam move=1
 reset
-tran 1u 30m 0 10u uic
+tran 1u 30m 0 20u uic
 let headroom = v(vdd)-v(xch.xota.xcore.tail)
 let bad = (abs((v(outp)+v(outn))/2-v(xch.vcm)) gt 0.02) + (headroom lt 0.08)
 let supply_recovery_ms = 1000*(vecmax(time*(bad gt 0))-18m)

@@ -18,12 +18,12 @@ rsn sn inn 20k
 .option method=gear
 .control
 save outp outn overload xch.released
-tran 1u 79m 0 20u uic
+tran 1u 79m 0 50u uic
 linearize v(outp) v(outn)
 set reference = $curplot
 alterparam request=1
 reset
-tran 1u 79m 0 20u uic
+tran 1u 79m 0 50u uic
 linearize v(outp) v(outn) v(overload) v(xch.released)
 let shut = integ((v(xch.released) lt 0.6)*(time ge 53m)*(time le 62m))
 let pulse_closed_ms = 1000*shut[length(shut)-1]

@@ -1,8 +1,8 @@
-Ulura channel start-up after a fast, a 1 ms and a 10 ms supply ramp
+Ulura channel start-up after a fast and a 1 ms supply ramp
 .include hand.spice
-* a 1 us ramp, 1 ms off, a 1 ms ramp, 1 ms off, a 10 ms ramp. each window opens at least
-* 0.5 ms after the settle switches of its ramp at every corner
-vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd} 5.4m {vdd} 5.41m 0 6.4m 0 7.4m {vdd} 12.4m {vdd} 12.41m 0 13.4m 0 23.4m {vdd})
+* a 1 us ramp, 1 ms off, then a 1 ms ramp. each window opens at least 0.5 ms after the settle
+* switches of its ramp at every corner
+vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd} 5.4m {vdd} 5.41m 0 6.4m 0 7.4m {vdd})
 
 * electrodes and load
 rsp 0 inp 20k
@@ -17,18 +17,18 @@ rsn 0 inn 20k
 * longest step for a whole run, so a sine and a cosine at 0.5 mhz on two isolated unit
 * capacitors, on from 20 us before each window, hold gear's truncation-error step near
 * 0.15 us inside the windows, and the control section voids a run with a longer one there
-bpaces paces 0 v = (time > 4.88m && time < 5.4m || time > 11.88m && time < 12.4m || time > 27.48m) ? sin(3.1415926536e6*time) : 0
-bpacec pacec 0 v = (time > 4.88m && time < 5.4m || time > 11.88m && time < 12.4m || time > 27.48m) ? cos(3.1415926536e6*time) : 0
+bpaces paces 0 v = (time > 4.88m && time < 5.4m || time > 11.88m) ? sin(3.1415926536e6*time) : 0
+bpacec pacec 0 v = (time > 4.88m && time < 5.4m || time > 11.88m) ? cos(3.1415926536e6*time) : 0
 cpaces paces 0 1
 cpacec pacec 0 1
 .option method=gear
 .control
 save outp outn xch.vcm xch.released xch.gp xch.gn xch.xota.repp xch.xota.repn @r.xch.xbias.xrref.rbody[i] @m.xch.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
-tran 0.2u 28m 0 2u uic
+tran 0.2u 12.4m 0 2u uic
 let last = length(time)-1
 let early = time[0,last-1]
 let late = time[1,last]
-let inside = (early ge 4.9m and late le 5.4m) or (early ge 11.9m and late le 12.4m) or (early ge 27.5m)
+let inside = (early ge 4.9m and late le 5.4m) or (early ge 11.9m)
 let window_step_us = 1e6*vecmax((late-early)*inside)
 if window_step_us gt 0.2
   echo error: a step of $&window_step_us us inside a read window
@@ -40,7 +40,7 @@ let vod = v(outp)-v(outn)
 let repp = v(xch.xota.repp)-v(outn)
 let repn = v(xch.xota.repn)-v(outp)
 let split = (v(xch.gp)+v(xch.gn))/2-(v(outp)+v(outn))/2
-foreach start 4.9m 11.9m 27.5m
+foreach start 4.9m 11.9m
   let stop = $start+0.5m
   meas tran iref_at find iref at=$&stop
   meas tran imirror_at find imirror at=$&stop
@@ -60,7 +60,7 @@ foreach start 4.9m 11.9m 27.5m
 end
 
 * the amplifier inputs against the outputs in common mode 1 ms after each release
-foreach ramp 1 2 3
+foreach ramp 1 2
   meas tran release when v(xch.released)=0.6 rise=$ramp
   let later = release+1m
   meas tran split_at find split at=$&later

@@ -136,16 +136,16 @@ def steps_plot(spec):
     figure, (common, differential) = plt.subplots(1, 2, figsize=(7, 3.2))
     for corner in MAIN_CORNERS:
         time, outcm, outdm = table(os.path.join(folder(spec, "steps", corner), "steps.dat"), 2)
-        keep = [index for index, value in enumerate(time) if 2.45e-3 <= value <= 2.75e-3]
+        keep = [index for index, value in enumerate(time) if 4.95e-3 <= value <= 5.25e-3]
         common.plot([1e3 * time[index] for index in keep], [1e3 * outcm[index] for index in keep],
                     label=corner, color=COLOURS[corner])
-        keep = [index for index, value in enumerate(time) if 2.85e-3 <= value <= 3.2e-3]
+        keep = [index for index, value in enumerate(time) if 5.35e-3 <= value <= 5.7e-3]
         differential.plot([1e3 * time[index] for index in keep], [1e3 * outdm[index] for index in keep],
                           label=corner, color=COLOURS[corner])
-    common.set_title("50 mV common-mode step at 2.5 ms, supply step at 2.7 ms", fontsize=9)
+    common.set_title("50 mV common-mode step at 5 ms, supply step at 5.2 ms", fontsize=9)
     common.set_xlabel("time (ms)")
     common.set_ylabel("output common mode (mV)")
-    differential.set_title("0.5 mV differential step at 2.9 ms", fontsize=9)
+    differential.set_title("0.5 mV differential step at 5.4 ms", fontsize=9)
     differential.set_xlabel("time (ms)")
     differential.set_ylabel("differential output (mV)")
     for axis in (common, differential):

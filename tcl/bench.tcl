@@ -625,7 +625,7 @@ proc bench::main {bench} {
     set excitation "idveexcite 0 [net $core inp] dc 0 ac 0"
     lassign [split_deck [file join $root benches $bench.sp]] body control
     set bodies [dict create main $body]
-    if {$bench in {model release}} {
+    if {$bench in {model window}} {
         dict set bodies swing [lindex [split_deck [file join $root benches swing.sp]] 0]
     }
     if {[lsearch -exact [lmap line $body {string trim $line}] [channel_line]] < 0} {

@@ -15,7 +15,7 @@ proc report::figures {code} {
 
 # the benches whose deck prints every figure that they report
 apply {{} {
-    foreach name {channel cmrr power startup function steps settle_swing review_op recovery settle_pulse loose inrange} {
+    foreach name {channel cmrr power startup function steps settle_swing review_op recovery settle_pulse loose ramp ramp100} {
         interp alias {} ::report::$name {} ::report::figures
     }
 }}
@@ -143,7 +143,7 @@ proc report::noise {code} {
 
 # the open-loop copy's gain at the input common mode that the release reached at the tone's
 # next peak, with its differential output held at zero
-proc report::release {code} {
+proc report::window {code} {
     set values [bench::figures [figures $code]]
     set input [dict get $values release_input_cm_v]
     set commands [list "op" "let offset = $input-v(bvcm)" "alter voffset dc = \$&offset" \

@@ -88,8 +88,16 @@ The drawn core alone, from `signoff run signoff/ulura_ota_core.toml` on 2026-12-
 | inp, inn | input | electrode inputs, AC coupled by the input capacitors |
 | outp, outn | output | differential output, each loading 1 pF |
 | trim3 to trim0 | input | static CMOS trim code, trim3 the most significant bit |
+| settle | input | CMOS, active high: closes the settle switches while high; they open one timer period after it falls |
+| overload | output | CMOS, high while an output is outside 0.2 vdd to 0.6 vdd and for about 1 ms after; tie it to settle for automatic recovery |
 
-The output common mode is 0.4 vdd. The differential output range over which the OTA gain stays at least 70 dB is 0.9 Vpp at tt, 0.5 Vpp at ss_cold, 0.8 Vpp at ff_hot, 0.3 Vpp at ss_cold_rlow and 0.5 Vpp at ff_hot_rhigh (swing bench, 50 mV steps, in the sign-off run above); beyond it the gain falls and the closed-loop gain error grows.
+The output common mode is 0.388 vdd. The differential output range over which the OTA gain stays at least 70 dB is 0.9 Vpp at tt, 0.5 Vpp at ss_cold, 0.8 Vpp at ff_hot, 0.3 Vpp at ss_cold_rlow and 0.5 Vpp at ff_hot_rhigh (swing bench, 50 mV steps, in the sign-off run above); beyond it the gain falls and the closed-loop gain error grows.
+
+## Recovery
+
+Away from steady state the channel is brought back through its settle switches. They close while the settle pin is high, while the supply is below an NMOS and a low-threshold PMOS threshold (0.6 V at ff_hot to 1.06 V at ss_cold), and while the supply is still rising faster than about 0.05 V/ms. They open one timer period (about 1.3 ms) after the last of these has gone, so a slow supply ramp is released only once the supply has settled. With the switches closed the amplifier inputs follow the outputs, which the CMFB holds at vcm, so stored overload charge is gone in microseconds.
+
+The overload detector compares each output with two taps of the vcm divider, 0.2 vdd and 0.6 vdd, with comparators of about 40 nA that load only the outputs. A trip charges a hold node that a 1.5 nA sink discharges, so the overload pin stays high for about 1 ms after the last trip, and the detector is blanked while the switches are closed. The SoC ties overload to settle for automatic recovery, and the benches do the same with a wire. Each overload then closes the switches for the hold time plus one timer period, 2 ms to 3.5 ms, so a lasting overload (a loose electrode) repeats at most every 2 ms instead of chattering. The pin level stays as the SoC drives it, so without the tie the flag only reports.
 
 ## Model
 
