@@ -27,7 +27,7 @@ meas tran window_flag_v max v(overload) from=4m to=15m
 meas tran release_tail_v min headroom from=13m to=15m
 meas tran release_input_cm_v max incm from=13m to=15m
 let window_vpp = window_vd_high-window_vd_low
-let window_flag = window_flag_v gt 0.5*v(vdd)[0]
+let window_flag = window_flag_v gt 0.5*v(vdd)[length(time)-1]
 print window_vpp window_flag release_tail_v release_input_cm_v
 .endc
 .end

@@ -8,7 +8,8 @@ Ulura is one differential recording channel for ECG and EEG electrodes, for a we
                                [ OTA: DVE core, 2 error amplifiers, CMFB, trim DAC ]
                                  |   pseudo-resistor and settle T-switch across Cf
  electrode- --20k-- inn --||Cin--+-----------------------+--||Cf--+-- outn --> 1 pF
-          [ bias: reference, start-up, vcm ]   [ settle timer ]   trim3..trim0 (static)
+          [ bias: reference, start-up, vcm ]   [ settle timer and gates ]   [ overload window ]
+            trim3..trim0 (static)                 settle (in)                  overload (out)
 ```
 
 | Block | Function |
@@ -18,7 +19,8 @@ Ulura is one differential recording channel for ECG and EEG electrodes, for a we
 | CMFB | resistive sense of the output common mode, with matching sense resistors on the replica drains, driving sinks in the output legs |
 | Trim DAC | binary cells that move the differential conductance of the replica drains against that of the outputs |
 | Bias | two-threshold reference with start-up, every bias current, the cascode bias and the common-mode reference vcm |
-| Settle timer | holds a T-switch across each feedback capacitor for about 1.3 ms after the reference starts |
+| Settle | holds a T-switch across each feedback capacitor while the settle pin is high, the supply is low or, until the first release, still rising, and for one timer period (about 1.3 ms) after; holds the overload flag about 1 ms after each trip |
+| Overload detector | compares each output with 0.2 vdd and 0.6 vdd, with hysteresis, blanked while the switches are closed |
 | Pseudo-resistors | two series pairs of PMOS devices across each feedback capacitor |
 
 ## Pins
@@ -30,6 +32,8 @@ Ulura is one differential recording channel for ECG and EEG electrodes, for a we
 | inp, inn | input | electrode inputs, AC coupled by 20.6 pF each |
 | outp, outn | output | differential output, each loaded by the next stage's 1 pF |
 | trim3 to trim0 | input | static trim code, trim3 the most significant bit, each at vss or vdd |
+| settle | input | CMOS, active high: closes the settle switches while high; they open one timer period after it falls |
+| overload | output | CMOS, high while an output is outside 0.2 vdd to 0.6 vdd and for about 1 ms after; tie it to settle for automatic recovery |
 
 ## Operating conditions
 
@@ -40,7 +44,7 @@ Ulura is one differential recording channel for ECG and EEG electrodes, for a we
 | Electrode source resistance, each side | | 20 | | kohm |
 | Electrode common-mode tone at 50 Hz | | | 100 | mVpp |
 | Load on each output | | 1 | | pF |
-| Output common mode | | 0.4 vdd | | V |
+| Output common mode | | 0.388 vdd | | V |
 
 The corners of the sign-off run are tt (1.5 V, 27 C), ss_cold (ss, 1.3 V, 0 C, passives high) and ff_hot (ff, 1.6 V, 70 C, passives low), and the two crossings with the passives opposite to the transistors, ss_cold_rlow and ff_hot_rhigh. The OTA rows also hold the trim code at 1.3 V and 1.6 V, 0 C and 70 C at every corner.
 
