@@ -36,7 +36,7 @@ if {$first < 0 || $last < $first} {
     exit 1
 }
 set stamp [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
-set block "$begin\nFrom `$run` on $stamp: the OTA core extracted from its layout, every other block from its schematic.\n\n$rows\n"
+set block "$begin\nFrom `$run` on $stamp: the OTA core extracted from its layout, every other block from its schematic. signoff labels every row of a configuration of kind models \"on the schematic\", and in this run the netlist of ulura_ota_core is the extraction of its layout.\n\n$rows\n"
 set core [file join $root build signoff ulura_ota_core spec table.md]
 if {[file readable $core]} {
     set channel [open $core]

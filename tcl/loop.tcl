@@ -1,4 +1,5 @@
 package require Tcl 8.6
+source [file join [file dirname [info script]] spice.tcl]
 
 namespace eval loop {
     namespace export read_table tian margin
@@ -33,37 +34,17 @@ proc loop::Scale {a k} {
 # wrdata columns: frequency, then the real and imaginary part of each vector,
 # with the frequency repeated before every pair
 proc loop::read_table {path names} {
-    if {![file readable $path]} {
-        error "loop: cannot read '$path'"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set width [expr {3 * [llength $names]}]
     set table [dict create frequency {}]
     foreach name $names {
         dict set table $name {}
     }
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {![llength $words]} {
-            continue
-        }
-        if {[llength $words] != $width} {
-            error "loop: $path line $number has [llength $words] columns, not $width"
-        }
-        foreach word $words {
-            if {![string is double -strict $word] || [regexp -nocase {nan|inf} $word]} {
-                error "loop: $path line $number: '$word' is not a number"
-            }
-        }
-        dict lappend table frequency [expr {double([lindex $words 0])}]
+    foreach row [spice::read_rows $path [expr {3 * [llength $names]}] loop] {
+        set words [lindex $row 1]
+        set words [lmap word $words {expr {double($word)}}]
+        dict lappend table frequency [lindex $words 0]
         set column 0
         foreach name $names {
-            dict lappend table $name [list [expr {double([lindex $words $column+1])}] \
-                [expr {double([lindex $words $column+2])}]]
+            dict lappend table $name [lrange $words $column+1 $column+2]
             incr column 3
         }
     }

@@ -1,4 +1,5 @@
 package require Tcl 8.6
+source [file join [file dirname [info script]] spice.tcl]
 
 namespace eval noise {
     namespace export read_density band_rms band_uvrms
@@ -6,30 +7,10 @@ namespace eval noise {
 
 # wrdata of one real vector: frequency in Hz, then density in V/rtHz
 proc noise::read_density {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "noise: cannot read '$path'"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-
     set frequencies {}
     set densities {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {![llength $words]} {
-            continue
-        }
-        if {[llength $words] != 2} {
-            error "noise: $path line $number has [llength $words] columns, not 2"
-        }
-        foreach word $words {
-            if {![string is double -strict $word] || [regexp -nocase {nan|inf} $word]} {
-                error "noise: $path line $number: '$word' is not a number"
-            }
-        }
+    foreach row [spice::read_rows $path 2 noise] {
+        lassign $row number words
         lassign $words frequency density
         if {$frequency <= 0 || $density <= 0} {
             error "noise: $path line $number: frequency and density must be positive"

@@ -66,3 +66,34 @@ proc spice::run {folder deck args} {
     }
     return $output
 }
+
+# the rows of a file that wrdata wrote, each WIDTH numbers as written, with their line numbers;
+# an unreadable file, a row of another width or a word that is not a finite number fails, with
+# WHAT before the message
+proc spice::read_rows {path width what} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$what: cannot read '$path'"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words]} {
+            continue
+        }
+        if {[llength $words] != $width} {
+            error "$what: $path line $number has [llength $words] columns, not $width"
+        }
+        foreach word $words {
+            if {![string is double -strict $word] || [regexp -nocase {nan|inf} $word]} {
+                error "$what: $path line $number: '$word' is not a number"
+            }
+        }
+        lappend rows [list $number $words]
+    }
+    return $rows
+}

@@ -95,9 +95,11 @@ The output common mode is 0.388 vdd. The differential output range over which th
 
 ## Recovery
 
-Away from steady state the channel is brought back through its settle switches. They close while the settle pin is high, while the supply is below an NMOS and a low-threshold PMOS threshold (0.6 V at ff_hot to 1.06 V at ss_cold), and while the supply is still rising faster than about 0.05 V/ms. They open one timer period (about 1.3 ms) after the last of these has gone, so a slow supply ramp is released only once the supply has settled. With the switches closed the amplifier inputs follow the outputs, which the CMFB holds at vcm, so stored overload charge is gone in microseconds.
+Away from steady state the channel is brought back through its settle switches. They close while the settle pin is high and while the supply is below an NMOS and a low-threshold PMOS threshold (0.6 V at ff_hot to 1.06 V at ss_cold), and until the first release after power-up also while the supply still rises faster than about 0.05 V/ms. They open one timer period (about 1.3 ms) after the last of these has gone, so a slow supply ramp is released only once the supply has settled, while a later supply step does not blank the recording. With the switches closed the amplifier inputs follow the outputs, which the CMFB holds near vcm, so stored overload charge is gone in microseconds.
 
-The overload detector compares each output with two taps of the vcm divider, 0.2 vdd and 0.6 vdd, with comparators of about 40 nA that load only the outputs. A trip charges a hold node that a 1.5 nA sink discharges, so the overload pin stays high for about 1 ms after the last trip, and the detector is blanked while the switches are closed. The SoC ties overload to settle for automatic recovery, and the benches do the same with a wire. Each overload then closes the switches for the hold time plus one timer period, 2 ms to 3.5 ms, so a lasting overload (a loose electrode) repeats at most every 2 ms instead of chattering. The pin level stays as the SoC drives it, so without the tie the flag only reports.
+The overload detector compares each output with two taps of the vcm divider, 0.2 vdd and 0.6 vdd, with comparators of about 40 nA that load only the outputs. A trip charges a hold node that a 1.5 nA sink discharges, so the overload pin stays high for about 1 ms after the last trip, and the detector is blanked while the switches are closed. The SoC ties overload to settle for automatic recovery, and the benches do the same. Each overload then closes the switches for the hold time plus one timer period, so a lasting overload (a loose electrode) repeats at most every 2 ms instead of chattering, and a single one leaves the output at its baseline within microseconds. Without the tie the flag only reports. Under a lasting overload the tie is a relaxation oscillator with no dc solution, so the benches close it at the first time step and take every operating point untied.
+
+The recovery benches (recovery, settle_pulse, loose, window, ramp) judge this at every corner, with the rows and their figures in the table above. The output common mode does not come within 20 mV of vcm after a common-mode step or a supply move at most corners, because the nominal circuit already sits up to 41 mV from vcm (the CMFB's static error), and the loose-electrode flag is high at the end of its 60 ms only where that instant falls inside a pulse. Both stand in signoff/pending with their figures.
 
 ## Model
 
@@ -111,9 +113,9 @@ Each loop is shown stable twice at every corner. The loop bench breaks it where 
 
 | Path | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit per block: ota_core, error_amp, cmfb, trim_dac, bias, settle, pseudo_res, and the upper levels ota and channel |
+| circuits/ | one SPICE subcircuit per block: ota_core, error_amp, cmfb, trim_dac, bias, settle, overload, pseudo_res, and the upper levels ota and channel |
 | layout/ | `ota_core.tcl`, the Magic script that draws the OTA core from the kit's device generators |
-| benches/ | plain ngspice decks, one per bench, each including `preamble.spice`, the channel as every bench drives it (trim code, instance, nodeset and output loads), and `search.sp`, the channel for the trim search of the swing bench, whose own deck holds the open-loop copy alone |
+| benches/ | plain ngspice decks, one per bench, each including `preamble.spice`, the channel as every bench drives it (trim code, instance, nodeset, output loads and the tie of overload to settle), and `search.sp`, the channel for the trim search of the swing bench, whose own deck holds the open-loop copy alone |
 | tcl/ | the bench driver `bench.tcl`, which runs the trim search and then the bench's deck with the code held in one ngspice process and for the loop bench inserts the loop breaks, one report procedure per bench, the ngspice runners (batch and pipe mode), the DVE ratio measurement from operating points, the trim search, the loop gain and margin from double injection and the swing figures |
 | tests/ | tcltest cases for the measurements, the search and the model, the model's testbench in tests/model, their inputs in tests/cases, and planted faults in tests/faults |
 | signoff/ | the sign-off configurations (the channel, and the drawn core alone), the locked limits and the pending list |
@@ -132,6 +134,7 @@ Required tools: ngspice 45, Tcl 8.6 with tcllib, GNU make, patch, Magic 8.3, Ica
 | `make layout` | the GDS of the OTA core from its script, in build/gds |
 | `make hand BENCH=channel` | one deck by hand with ngspice at the default trim code 8 (every deck but loop, whose breaks the bench driver inserts) |
 | `make review CORNER=tt SAMPLES=0` | design-review runs that are longer than CI, written to doc/review |
+| `make review-ramp` | the channel after a 100 ms supply ramp at every corner, written to doc/review/ramp100.txt |
 | `make review-crossings`, `make review-endcodes` | each block's shortest bench at the supply and temperature crossings, and the trim end codes forced by a planted offset in a copy and held |
 | `make layout_png` | doc/ota_core_layout.png from the GDS |
 | `make datasheet` | the characteristics table of doc/datasheet.md and its plots, from the last sign-off run in build/signoff (the plots install matplotlib into build/venv) |
@@ -139,4 +142,4 @@ Required tools: ngspice 45, Tcl 8.6 with tcllib, GNU make, patch, Magic 8.3, Ica
 
 `.ci/run` installs the Debian packages it uses and runs `make test`, which builds the GDS before `signoff run`. Each ngspice run uses one thread.
 
-The IP has no logic: the trim pins are static and the settle timer is analog, so no logic flow or logic fault applies.
+The IP has no logic: the trim pins are static, the settle timer is analog, and the settle pin and overload flag are plain CMOS levels, so no logic flow or logic fault applies.

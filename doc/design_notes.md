@@ -142,3 +142,24 @@ Once the supply stops rising, the peak diode's current falls only as n VT C / t,
 
 ## Tones frozen by a release
 A release keeps whatever the electrodes carry at that instant on Cin, so a tone already running at power-up left up to its own amplitude as a differential offset, and the first in-range deck read 1.18 Vpp and a flag at ff_hot for a 0.72 Vpp tone. The differential tones of the in-range and settle-pulse benches now start after the power-up release, and the settle pulse ends at a zero crossing of its tone.
+
+## Supply steps re-settled the channel
+The rise gate first held the timer whenever the supply rose. In the first sign-off run with it, the steps bench's 50 mV supply step closed the settle switches at ff_hot and ff_hot_rhigh, so the 0.5 mV differential step that follows was absorbed and its overshoot read 4e9 %, and at ss_cold the output common mode rang 1.25 mV peak-to-peak against 0.5 mV. A settle on every supply bump would blank the recording for 2 ms to 3 ms. A latch set by the first release and cleared while the supply is low now limits the rise gate to power-up, and a supply step after that is left to the overload window.
+
+## No operating point under a lasting overload
+With the overload flag tied to the settle pin, an output that stays outside the window closes the switches, which blanks the detector, which drops the flag, which opens the switches: a relaxation oscillator with no dc solution. The planted start-up fault put both outputs near 1.31 V, so its trim search found no operating point and the fault went uncaught, although the circuit behaves as intended in time. The benches now close the tie at the first time step, so every operating point is taken untied, and every transient runs tied.
+
+## Loop bench held a node that no longer existed
+The loop bench holds the settle switch gate through 1 kohm at each level. The gate became the settle block's port y1, named released in the channel, and the bench still held xch.xsettle.y1, a new floating node, so every loop run failed its operating point in the first sign-off run. It now holds xch.released.
+
+## In-range flag read against the supply at time zero
+The in-range bench compared the flag with half the supply at the first time point, where the ramp starts from 0 V, so any flag voltage above zero read as raised, and four ff_hot samples failed with flag voltages near 20 uV. It compares with half the supply at the end of the run.
+
+## Output common mode out of its 20 mV band after a common-mode step or a supply move
+The recovery rows ask the output common mode back within 20 mV of vcm. The nominal circuit sits 27 mV (ss_cold) to 41 mV (ff_hot) from vcm before any event, the CMFB's static error of finding DR25, so the band is never reached there, while the recovery itself works: the input tail keeps at least 0.22 V and the output common mode returns to where it stood. Attempts: with vcm at 0.4 vdd (a hand run of the recovery deck at the five corners with code 12, ahead of the first sign-off run) the common-mode step read 12 ms at four corners and the supply move 11.4 ms to 12 ms. With vcm at 0.388 vdd, the release-at-trough fix below, the sign-off run gave the same (12 ms at four corners, supply move 10.5 ms to 12 ms). A third attempt needs more CMFB transconductance, which lowers the CMFB margin (finding DR28) and belongs to the CMFB work planned next, so it was not made here.
+
+## Baseline after a settle pulse at ff_hot
+The settle-pulse row asks the baseline within 10 mV of an undisturbed run 5 ms after the pin falls. Attempts: with the 1 mVpp 10 Hz tone running from power-up, the undisturbed run kept its own power-up release phase on Cin, and the baseline read 25 mV to 30 mV (hand runs at tt, ss_cold and ff_hot). With the tone started after the power-up release it read 5.3 mV at tt and 13 mV at ff_hot, and with a drift term in the fit, for the 0.68 Hz high-pass corner of ff_hot, 11.9 mV there and 12.6 mV at ff_hot_rhigh in the sign-off run. What remains at the fast corners is the tone's value one timer period after the pin falls and the high-pass corner moving both runs within the window.
+
+## Overload flag low at the end of a loose electrode
+The loose-electrode row asks the flag high after 60 ms. Attempts: the first plan masked the settle pin while the flag was high, so the switches could open under a high flag, which the review broke (P7, P8). With the pin as a plain level and the flag held 1 ms after each trip, the flag reads low at the end at every corner (sign-off run), because it is high only during each closure. With the hold capacitor at 7 pF, about 4 ms of hold, it read high at one corner of five (hand runs of the loose bench). A steady flag needs a lead-off latch that holds the switches closed after an overload returns within a short time of a release, and re-probes after a timeout longer than the run.
