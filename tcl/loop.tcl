@@ -39,8 +39,7 @@ proc loop::read_table {path names} {
         dict set table $name {}
     }
     foreach row [spice::read_rows $path [expr {3 * [llength $names]}] loop] {
-        set words [lindex $row 1]
-        set words [lmap word $words {expr {double($word)}}]
+        set words [lmap word [lindex $row 1] {expr {double($word)}}]
         dict lappend table frequency [lindex $words 0]
         set column 0
         foreach name $names {
