@@ -28,7 +28,7 @@ let vd = v(outp)-v(outn)
 meas tran dm_base avg vd from=6.5m to=7.9m
 let bad = abs(vd-dm_base) gt 0.01
 let dm_recovery_ms = 1000*(vecmax(time*bad)-8m)
-let dm_recovery_ms = dm_recovery_ms*(dm_recovery_ms gt 0)
+let dm_recovery_ms = abs(dm_recovery_ms*(dm_recovery_ms gt 0))
 print dm_recovery_ms
 alterparam dm=0
 alterparam cm=0.2
@@ -37,7 +37,7 @@ tran 1u 20m 0 20u uic
 let headroom = v(vdd)-v(xch.xota.xcore.tail)
 let bad = (abs((v(outp)+v(outn))/2-v(xch.vcm)) gt 0.02) + (headroom lt 0.08)
 let cm_recovery_ms = 1000*(vecmax(time*(bad gt 0))-8m)
-let cm_recovery_ms = cm_recovery_ms*(cm_recovery_ms gt 0)
+let cm_recovery_ms = abs(cm_recovery_ms*(cm_recovery_ms gt 0))
 meas tran cm_tail_v min headroom from=18m to=20m
 print cm_recovery_ms cm_tail_v
 alterparam cm=0
@@ -47,7 +47,7 @@ tran 1u 30m 0 20u uic
 let headroom = v(vdd)-v(xch.xota.xcore.tail)
 let bad = (abs((v(outp)+v(outn))/2-v(xch.vcm)) gt 0.02) + (headroom lt 0.08)
 let supply_recovery_ms = 1000*(vecmax(time*(bad gt 0))-18m)
-let supply_recovery_ms = supply_recovery_ms*(supply_recovery_ms gt 0)
+let supply_recovery_ms = abs(supply_recovery_ms*(supply_recovery_ms gt 0))
 meas tran supply_tail_v min headroom from=28m to=30m
 print supply_recovery_ms supply_tail_v
 .endc

@@ -5,8 +5,8 @@ vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 * the electrodes sit at the tone's trough until 4 ms, after every corner's power-up release, and
 * follow the tone from there, which is a release at the trough, so the next peak at 14 ms lifts
 * the amplifier inputs by the tone's full 100 mv. from 4 ms they also carry 7.2 mvpp differential
-* at 1 khz, 0.8 of the typical corner's 0.9 vpp full-gain range at the output and more than that
-* fraction of every other corner's. it starts after the release, so none of it stays on Cin
+* at 1 khz, 0.72 vpp at the output, more than 0.8 of every corner's full-gain range (0.8 vpp at
+* tt). it starts after the release, so none of it stays on Cin
 bcm cm 0 v = time < 4m ? -50m : -50m*cos(2*pi*50*(time-4m))
 vsp sp cm dc 0 sin(0 1.8m 1k 4m)
 vsn sn cm dc 0 sin(0 -1.8m 1k 4m)

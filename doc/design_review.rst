@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and later by a second reading of the plan against the specification. The first-cut channel was then reviewed on its netlists and by simulation (DR10 to DR18), and the changes made for those findings were reviewed once more as a changed plan (P1 to P4). Each finding is listed with its failing case, its severity, the fix taken, and the test or run that covers it. Results name the run that produced them. A run marked "not run yet" has a test or target defined but no recorded result.
+The plan was reviewed before design work, and later by a second reading of the plan against the specification. The first-cut channel was then reviewed on its netlists and by simulation (DR10 to DR18), and the changes made for those findings were reviewed once more as a changed plan (P1 to P4). The channel as built was reviewed again away from steady state (DR19 to DR30), and the recovery circuits planned for those findings were reviewed as a changed plan (P5 to P13). Each finding is listed with its failing case, its severity, the fix taken, and the test or run that covers it. Results name the run that produced them. A run marked "not run yet" has a test or target defined but no recorded result.
 
 .. list-table::
    :header-rows: 1
@@ -178,3 +178,108 @@ The plan was reviewed before design work, and later by a second reading of the p
      - low
      - The electrodes are 20 kohm and 22 kohm, a 50 mV supply step excites the common mode, and the bench was checked once with trapezoidal integration at 0.1 us (within 1 %).
      - steps bench at every corner.
+   * - DR19
+     - The noise row integrated to 4.47 kHz, because a ``dec 20 1 5k`` sweep stops at its last grid point and ngspice integrates only the swept points.
+     - high
+     - The deck sweeps past 5 kHz and ``noise::band_uvrms`` integrates the density over exactly 1 Hz to 5 kHz, piecewise as a power law. A project row judges the noise at both supply and both temperature extremes at every corner.
+     - ``noise.test`` (20 cases: a flat 1 nV/rtHz density gives 70.7036 nVrms, a 1/f density, a sweep one point short, garbled, missing and empty files must fail). In the sign-off run of the recovery work (``signoff run signoff/ulura.toml``, SIGNOFF OPEN with the four listed misses): input_noise at most 4.741 uVrms (ff_hot_rhigh), input_noise_held at most 4.835 uVrms (ff_hot_rhigh, 1.3 V, 70 C).
+   * - DR20
+     - An overload took seconds to minutes to leave the channel.
+     - high
+     - A settle pin, and an overload flag from a window on each output that the SoC ties to it.
+     - recovery bench: after a 100 mV differential electrode step the output is within 10 mV of its baseline after at most 0.0177 ms (ss_cold); settle_pulse bench: a 1 ms pulse closes the switches for 2.2 ms to 3.1 ms, and the 10 Hz tone's gain is within 0.015 dB 5 ms after it. The baseline after the pulse misses 10 mV at ff_hot (12.0 mV) and ff_hot_rhigh (12.6 mV), listed in signoff/pending.
+   * - DR21
+     - A supply move from 1.6 V to 1.3 V left the common mode wrong for hours.
+     - high
+     - The overload window catches an output common mode beyond 0.2 vdd. vcm still follows the supply, which the output range work changes.
+     - recovery bench: after the move the input tail keeps at least 0.22 V, but the output common mode stays 20 mV to 30 mV from vcm at every corner (10.5 ms to 12 ms against 10 ms), the CMFB's static error of DR25; the same holds after a 0.2 V common-mode step (12 ms at four corners). Both are listed in signoff/pending.
+   * - DR22
+     - CI needed 20,989 s of CPU, more than two cores can give in 120 minutes.
+     - high
+     - One ngspice process per run for the search and the decks (pipe mode), steps of up to 2 us outside the read windows, the 10 ms ramp in its own bench, and the release and in-range checks in one bench.
+     - doc/ci_cost.md. The sign-off run of the recovery work (``signoff run signoff/ulura.toml``, signoff open with the four listed misses) took 7,651 s user and 531 s system for signoff/ulura.toml and 49 s for the drawn core; the clean-clone ``.ci/run`` figure is in the README.
+   * - DR23
+     - A slow supply ramp released the settle switches before the supply was up.
+     - medium
+     - The timer is held while the supply is below an NMOS plus a low-threshold PMOS threshold and, until the first release, while the supply rises faster than about 0.05 V/ms.
+     - ramp bench (10 ms ramp) at every corner: input split at most 0.056 mV, and the startup rows' limits met. ``make review-ramp`` records a 100 ms ramp in doc/review/ramp100.txt.
+   * - DR24
+     - THD at 1 Vpp is -27 dB to -30 dB at 1.3 V and 0 C.
+     - medium
+     - Left for the output range work.
+     - Open. thd_model (stretch) reads -21.7 dB at worst in the sign-off run of the recovery work (``signoff run signoff/ulura.toml``, SIGNOFF OPEN with the four listed misses).
+   * - DR25
+     - The CMFB leaves up to 82 mV of static error and 1.4 degrees of margin over its row.
+     - medium
+     - Left for the CMFB and output range work.
+     - Open. output_common_mode_spread reads up to 83.2 mV (ff_hot) and cmfb_loop_margin 46.0 degrees (ss_cold_rlow) in the sign-off run of the recovery work (``signoff run signoff/ulura.toml``, SIGNOFF OPEN with the four listed misses).
+   * - DR26
+     - Two design-review entries, one results label and one comment contradicted the rest.
+     - low
+     - DR1 and DR5 name their runs, the results table says what the label on the schematic means and that the core's netlist is its extraction, and the CMFB comment gives 0 to 2 uA.
+     - Reading.
+   * - DR27
+     - Tying overload to settle chattered at 0.7 kHz to 3 kHz under a lasting overload.
+     - high
+     - The flag is held about 1 ms after each trip and the detector is blanked while the switches are closed, so each overload closes them for the hold and one timer period.
+     - loose bench, one electrode at 10 Gohm for 60 ms: the pulses are at least 2.30 ms apart (tt) at every corner. The flag is low at the end at every corner, listed in signoff/pending.
+   * - DR28
+     - Lowering the sinks' overdrive takes the CMFB margin to 24 degrees.
+     - high
+     - Left for the output range work.
+     - Open.
+   * - DR29
+     - The CPU budget could not be met at the old cost per run, and a 100 ms ramp alone would exceed it.
+     - high
+     - As DR22, with the 100 ms ramp as a make target.
+     - doc/ci_cost.md and ``make review-ramp``.
+   * - DR30
+     - A release at the tone's trough could put the input common mode 100 mV above its settled level.
+     - medium
+     - vcm moved from 0.4 vdd to 0.388 vdd.
+     - window bench: at the next peak after a release at the trough, 0.147 V across the input tail and 72.5 dB of OTA gain at ss_cold_rlow, and at least 0.508 V over the 30 samples at ff_hot. The samples at ss_cold_rlow were not run (CPU budget).
+   * - P5
+     - Review of the recovery plan: a supply-good threshold from two device thresholds spreads about 0.4 V over the corners.
+     - high
+     - The threshold is sized to 1.06 V at ss_cold and accepted near 0.6 V at ff_hot; the rise gate holds the timer until the supply stops rising.
+     - ramp and startup benches at every corner.
+   * - P6
+     - Review of the recovery plan: a minimum-length reset device on the timer leaks more than its 1.5 nA sink at ff_hot.
+     - medium
+     - The reset and hold-charging devices are 0.5 um long.
+     - Every bench that powers up at ff_hot; the timer stalled there before the change (design notes).
+   * - P7
+     - Review of the recovery plan: the hold capacitor floated while the switches were closed and raised a false flag at ff_hot.
+     - high
+     - The hold node is discharged whenever the trip is low.
+     - window and function benches (no flag at any corner or ff_hot sample).
+   * - P8
+     - Review of the recovery plan: masking the settle pin while the flag was high opened the switches during a settle request.
+     - medium
+     - The settle pin is a plain level.
+     - settle_pulse bench and its planted fault ``settle_pin_unwired`` (caught).
+   * - P9
+     - Review of the recovery plan: pulses could repeat 1.6 ms apart under a loose electrode.
+     - medium
+     - Each closure lasts the hold and one timer period.
+     - loose bench (at least 2.30 ms).
+   * - P10
+     - Review of the recovery plan: a release at the trough left the inputs 50 mV above the 70 dB limit at ss_cold_rlow.
+     - high
+     - As DR30.
+     - As DR30.
+   * - P11
+     - Review of the recovery plan: on a 10 ms ramp the switches released before the supply was final.
+     - high
+     - The rise gate.
+     - ramp bench.
+   * - P12
+     - Review of the recovery plan: before the reference ran, nothing drove the switch gate low.
+     - low
+     - No change: the timer's first stage is not biased from the reference, and its NMOS pulls the gate low while the timer node is held at vdd.
+     - startup and ramp benches.
+   * - P13
+     - Review of the recovery plan: at ss_cold_rlow the window is 1.7 times the full-gain range, so outputs between them are degraded and not flagged.
+     - low
+     - Stated in the datasheet; the output range work narrows it.
+     - None.

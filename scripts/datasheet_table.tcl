@@ -61,6 +61,11 @@ set shown {
     power channel bias_startup channel startup_common_mode channel function channel
     differential_overshoot channel settle_baseline channel tail_headroom channel
     output_common_mode_spread channel full_gain_swing core model_midband model model_agreement model thd_model model
+    input_noise_held channel recovery_differential channel recovery_common_mode channel recovery_supply channel
+    settle_pulse_closure channel settle_pulse_baseline channel settle_pulse_gain channel
+    loose_electrode_interval channel loose_electrode_flag channel release_tail channel release_gain channel
+    overload_in_range channel overload_in_range_samples channel function_no_flag channel
+    startup_input_split channel ramp_input_split channel
 }
 set sources {core "extracted core" channel "channel, extracted core" model "model"}
 

@@ -163,3 +163,6 @@ The settle-pulse row asks the baseline within 10 mV of an undisturbed run 5 ms a
 
 ## Overload flag low at the end of a loose electrode
 The loose-electrode row asks the flag high after 60 ms. Attempts: the first plan masked the settle pin while the flag was high, so the switches could open under a high flag, which the review broke (P7, P8). With the pin as a plain level and the flag held 1 ms after each trip, the flag reads low at the end at every corner (sign-off run), because it is high only during each closure. With the hold capacitor at 7 pF, about 4 ms of hold, it read high at one corner of five (hand runs of the loose bench). A steady flag needs a lead-off latch that holds the switches closed after an overload returns within a short time of a release, and re-probes after a timeout longer than the run.
+
+## Input pair short of 70 dB after a release at the trough
+A release at the trough of the 100 mVpp common-mode tone freezes the amplifier inputs at the trough, so the next peak lifts them 100 mV above their settled level. With vcm at 0.4 vdd the first release deck put the inputs at 0.585 V at ss_cold_rlow with 0.135 V across the input tail, where the open-loop copy gives about 67 dB (hand runs of the release deck and of the open-loop copy with its input common mode stepped, code 12). The two lower segments of the vcm divider are now 5 % shorter, so vcm sits at 0.388 vdd, and the sign-off run reads 72.5 dB and 0.147 V there. The mismatch samples at ss_cold_rlow, where the CMFB's static error adds to the peak, were not run in the sign-off for its CPU budget.
