@@ -202,7 +202,7 @@ The plan was reviewed before design work, and later by a second reading of the p
      - A slow supply ramp released the settle switches before the supply was up.
      - medium
      - The timer is held while the supply is below an NMOS plus a low-threshold PMOS threshold and, until the first release, while the supply rises faster than about 0.05 V/ms.
-     - ramp bench (10 ms ramp) at every corner: input split at most 0.056 mV, and the startup rows' limits met. ``make review-ramp`` records a 100 ms ramp in doc/review/ramp100.txt.
+     - ramp bench (10 ms ramp) at every corner: input split at most 0.056 mV, and the startup rows' limits met. ``make review-ramp`` (doc/review/ramp100.txt) shows the limit of the rise gate: a 100 ms ramp rises at 0.015 V/ms, below the gate's 0.05 V/ms, so the switches open at 0.76 V to 1.22 V of supply, and 1 ms later the input split is 5 mV to 11 mV at four corners but 188 mV at ff_hot_rhigh, listed in signoff/pending.
    * - DR24
      - THD at 1 Vpp is -27 dB to -30 dB at 1.3 V and 0 C.
      - medium

@@ -46,9 +46,32 @@ The same runs at ss_cold, after: channel 3.09, noise 3.21, cmrr 2.91, loop 13.04
 startup 26.16, function 20.42, model 25.70, steps 25.99, swing 27.90, settle_swing 34.66 and
 ota without mismatch 2.86.
 
+## Benches added for recovery
+
+These were timed as `signoff sim signoff/ulura.toml BENCH --corner tt --samples 0` with six
+such runs at a time on the same machine, so each figure also carries the sign-off tool's own
+start and the load of the other five. The startup bench gained its run to 12.4 ms when the
+power-up release moved past 3.7 ms, and its 10 ms ramp went to the ramp bench.
+
+| Bench | Runs | CPU of one run, s | Total, s |
+|---|---:|---:|---:|
+| startup | 5 + 5 in its fault | 46.2 | 462 |
+| ramp | 5 | 36.2 | 181 |
+| recovery | 5 | 27.5 | 138 |
+| settle_pulse | 5 + 5 in its fault | 22.8 | 228 |
+| loose | 5 | 53.5 | 268 |
+| window | 35 | 15.4 | 539 |
+| noise, held points added | 25 | 3 | 75 |
+
 ## Whole run
 
-The clean-clone run of Design review of the architecture, DR22, measured 20,024 s user and
+The sign-off run of the recovery work, made in the working tree with every bench above, took
+7,651 s user and 531 s system for signoff/ulura.toml (23 minutes on eight cores) and 46 s user
+and 4 s system for signoff/ulura_ota_core.toml. The clean-clone figure of the whole `.ci/run`
+is in the README.
+
+Before the recovery benches were added, the estimate stood as follows. The clean-clone run of
+Design review of the architecture, DR22, measured 20,024 s user and
 964 s system, 20,988 s in all, where the table's before column sums to 9,281 s. The table holds neither
 the rest of that run (the layout's build, extraction and LVS, the faults' patched builds) nor
 its load: its runs were made at most three at a time, where signoff runs as many at a time as
