@@ -67,8 +67,9 @@ power-up release moved past 3.7 ms, and its 10 ms ramp went to the ramp bench.
 
 The sign-off run of the recovery work, made in the working tree with every bench above, took
 7,651 s user and 531 s system for signoff/ulura.toml (23 minutes on eight cores) and 46 s user
-and 4 s system for signoff/ulura_ota_core.toml. The clean-clone figure of the whole `.ci/run`
-is in the README.
+and 4 s system for signoff/ulura_ota_core.toml. A clean clone's whole `.ci/run`, with an empty HOME
+and ../shared beside it, took 7,351 s user and 521 s system, 7,872 s in all, in 22.5 minutes on
+eight cores, against the 9,000 s budget.
 
 Before the recovery benches were added, the estimate stood as follows. The clean-clone run of
 Design review of the architecture, DR22, measured 20,024 s user and
