@@ -282,4 +282,4 @@ The plan was reviewed before design work, and later by a second reading of the p
      - Review of the recovery plan: at ss_cold_rlow the window is 1.7 times the full-gain range, so outputs between them are degraded and not flagged.
      - low
      - Stated in the datasheet; the output range work narrows it.
-     - None.
+     - Not tested: stated in the datasheet's unmet and stretch rows (reading).

@@ -128,13 +128,13 @@ In this project the search is a Tcl binary search that reads c from ngspice oper
 
 ## Start-up and settle
 
-After vdd rises, the bias reference starts through its start-up branch, which then turns off. The settle switches hold a T-switch across each feedback capacitor while the supply is below an NMOS and a low-threshold PMOS threshold (0.6 V at ff_hot to 1.06 V at ss_cold) and, until the first release, while it still rises faster than about 0.05 V/ms, and for one timer period (about 1.3 ms) after. The amplifier inputs then reach the output common mode in microseconds instead of the tens of seconds that the pseudo-resistors take, and a slow ramp is released only once the supply has settled. After a 1 us ramp the switches open 2.3 ms (ff_hot) to 3.7 ms (ss_cold) after the ramp, because the rise detector's current decays slowly once the supply stops, and about 2 ms to 3.4 ms after the end of a 10 ms ramp (startup and ramp benches, release figures in the sign-off run named above). A power-down of 1 ms re-arms the timer. The startup bench checks the channel after a 1 us and a 1 ms ramp, the ramp bench after a 10 ms ramp, and `make review-ramp` records a 100 ms ramp in doc/review/ramp100.txt.
+After vdd rises, the bias reference starts through its start-up branch, which then turns off. The settle switches hold a T-switch across each feedback capacitor while the supply is below an NMOS and a low-threshold PMOS threshold (0.6 V at ff_hot to 1.06 V at ss_cold, from a hand run of the diode stack alone at 1 nA, outside the sign-off) and, until the first release, while it still rises faster than about 0.05 V/ms, and for one timer period (about 1.3 ms) after. The amplifier inputs then reach the output common mode in microseconds instead of the tens of seconds that the pseudo-resistors take, and a slow ramp is released only once the supply has settled. After a 1 us ramp the switches open 2.3 ms (ff_hot) to 3.7 ms (ss_cold) after the ramp, because the rise detector's current decays slowly once the supply stops, and 1.9 ms to 3.3 ms after the end of a 10 ms ramp (the release figures that the startup and ramp benches print in the sign-off run named above). A power-down of 1 ms re-arms the timer. The startup bench checks the channel after a 1 us and a 1 ms ramp, the ramp bench after a 10 ms ramp, and `make review-ramp` records a 100 ms ramp in doc/review/ramp100.txt.
 
 While the switches open, their resistance passes through every value between on and off, and for a while it puts a pole and a zero a hundred times apart into the feedback factor. The differential loop margin then dips to about 29 degrees at every corner (loop bench with the switch gate held at 0.05 V steps, row settle_phase_margin of the sign-off run named above, at least 20 degrees), and the loop stays negative feedback at every level. The gate crosses that band in tens of microseconds at most (it rises from 0.05 V to 0.6 V in 36 us to 42 us in a hand run of the startup bench with the gate probed, outside the sign-off, made before the supply gates were added), and a ring at 29 degrees near 100 kHz decays in a few microseconds, so the channel leaves the settle state damped. The 55 degree margin of the specification is the signal path's, with the switches off.
 
 ## Overload and recovery
 
-The settle pin closes the switches while it is high, and they open one timer period after it falls. The overload detector compares each output with 0.2 vdd and 0.6 vdd, which catches a common-mode shift beyond 0.2 vdd and a differential output beyond about 0.4 vdd, and is blanked while the switches are closed. The overload pin stays high for about 1 ms after the last trip. Tied to the settle pin, each overload closes the switches for that hold and one timer period, 2 ms to 3.5 ms, so the channel leaves a clipped state within microseconds and a lasting overload repeats at most every 2 ms. Without the tie the flag only reports. The characteristics table gives the recovery rows, and the unmet ones are listed below.
+The settle pin closes the switches while it is high, and they open one timer period after it falls. The overload detector compares each output with 0.2 vdd and 0.6 vdd, which catches a common-mode shift beyond 0.2 vdd and a differential output beyond about 0.4 vdd, and is blanked while the switches are closed. The overload pin stays high for about 1 ms after the last trip. Tied to the settle pin, each overload closes the switches for that hold and one timer period, 2.0 ms to 3.5 ms in hand runs of a 100 mV step at the five corners, so the channel leaves a clipped state within microseconds (at most 0.018 ms in the sign-off run named above) and a lasting overload repeats no faster than every 2.30 ms (the same run). Without the tie the flag only reports. The characteristics table gives the recovery rows, and the unmet ones are listed below.
 
 ## Changes from the published DVE amplifier
 

@@ -166,3 +166,6 @@ The loose-electrode row asks the flag high after 60 ms. Attempts: the first plan
 
 ## Input pair short of 70 dB after a release at the trough
 A release at the trough of the 100 mVpp common-mode tone freezes the amplifier inputs at the trough, so the next peak lifts them 100 mV above their settled level. With vcm at 0.4 vdd the first release deck put the inputs at 0.585 V at ss_cold_rlow with 0.135 V across the input tail, where the open-loop copy gives about 67 dB (hand runs of the release deck and of the open-loop copy with its input common mode stepped, code 12). The two lower segments of the vcm divider are now 5 % shorter, so vcm sits at 0.388 vdd, and the sign-off run reads 72.5 dB and 0.147 V there. The mismatch samples at ss_cold_rlow, where the CMFB's static error adds to the peak, were not run in the sign-off for its CPU budget.
+
+## Poly resistor overflow in a noise operating point
+In the first sign-off run with the detector, the noise bench at ss_cold failed at its own point and three held points with "out of range for ^" in the vcm divider's res_xhigh_po, raised during gmin stepping. The same points ran clean after the rise gate was limited to power-up (the next sign-off run), so the cause was not isolated beyond the known false states of that resistor model. The driver's retries stand as before.
