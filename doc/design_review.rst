@@ -197,7 +197,7 @@ The plan was reviewed before design work, and later by a second reading of the p
      - CI needed 20,989 s of CPU, more than two cores can give in 120 minutes.
      - high
      - One ngspice process per run for the search and the decks (pipe mode), steps of up to 2 us outside the read windows, the 10 ms ramp in its own bench, and the release and in-range checks in one bench.
-     - doc/ci_cost.md. The sign-off run of the recovery work (``signoff run signoff/ulura.toml``, signoff open with the four listed misses) took 7,651 s user and 531 s system for signoff/ulura.toml and 49 s for the drawn core. A clean clone's whole ``.ci/run`` took 7,872 s of CPU (7,351 s user, 521 s system) in 22.5 minutes on eight cores.
+     - doc/ci_cost.md. The sign-off run of the recovery work (``signoff run signoff/ulura.toml``, signoff open with the four listed misses) took 7,651 s user and 531 s system for signoff/ulura.toml and 49 s for the drawn core. A clean clone's whole ``.ci/run`` took 7,872 s of CPU (7,351 s user, 521 s system) in 22.5 minutes on eight cores at 45a40b0, and 9,333 s (8,745 s user, 588 s system) in 26.1 minutes at f7edcdb, which changed only documents; the budget is not met with margin (signoff/pending).
    * - DR23
      - A slow supply ramp released the settle switches before the supply was up.
      - medium

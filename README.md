@@ -161,6 +161,6 @@ Required tools: ngspice 45, Tcl 8.6 with tcllib, GNU make, patch, Magic 8.3, Ica
 | `make datasheet` | the characteristics table of doc/datasheet.md and its plots, from the last sign-off run in build/signoff (the plots install matplotlib into build/venv) |
 | `make model-records` | the model's THD sweep and long noise record at tt, written to doc/review/model_records.txt |
 
-`.ci/run` installs the Debian packages it uses and runs `make test`, which builds the GDS before `signoff run`. On a clean clone with an empty HOME it took 22.5 minutes on eight cores and 7,872 s of CPU (7,351 s user, 521 s system, /usr/bin/time around the whole run), so about 66 minutes on two cores, an estimate from that CPU figure that was not run on two cores. It ends SIGNOFF OPEN for the channel, with the misses listed in signoff/pending, and SIGNOFF PASS for the drawn core. Each ngspice run uses one thread.
+`.ci/run` installs the Debian packages it uses and runs `make test`, which builds the GDS before `signoff run`. On a clean clone with an empty HOME it took 22.5 minutes on eight cores and 7,872 s of CPU (7,351 s user, 521 s system, /usr/bin/time around the whole run) at commit 45a40b0, and 26.1 minutes and 9,333 s (8,745 s user, 588 s system) on the same benches at commit f7edcdb, which only changed documents, so the budget of 9,000 s is not yet met with margin (listed in signoff/pending). On two cores that is about 66 to 78 minutes, an estimate from the CPU figures that was not run on two cores. It ends SIGNOFF OPEN for the channel, with the misses listed in signoff/pending, and SIGNOFF PASS for the drawn core. Each ngspice run uses one thread.
 
 The IP has no logic: the trim pins are static, the settle timer is analog, and the settle pin and overload flag are plain CMOS levels, so no logic flow or logic fault applies.

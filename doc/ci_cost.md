@@ -69,7 +69,9 @@ The sign-off run of the recovery work, made in the working tree with every bench
 7,651 s user and 531 s system for signoff/ulura.toml (23 minutes on eight cores) and 46 s user
 and 4 s system for signoff/ulura_ota_core.toml. A clean clone's whole `.ci/run`, with an empty HOME
 and ../shared beside it, took 7,351 s user and 521 s system, 7,872 s in all, in 22.5 minutes on
-eight cores, against the 9,000 s budget.
+eight cores at commit 45a40b0, and 8,745 s user and 588 s system, 9,333 s in all, in 26.1 minutes
+at commit f7edcdb, which changed only documents. Against the 9,000 s budget the run is therefore
+not yet met with margin: the same benches vary by a fifth between runs on this machine.
 
 Before the recovery benches were added, the estimate stood as follows. The clean-clone run of
 Design review of the architecture, DR22, measured 20,024 s user and
