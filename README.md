@@ -116,7 +116,7 @@ The output common mode is 0.388 vdd. The differential output range over which th
 
 ## Recovery
 
-Away from steady state the channel is brought back through its settle switches. They close while the settle pin is high and while the supply is below an NMOS and a low-threshold PMOS threshold (0.6 V at ff_hot to 1.06 V at ss_cold, from a hand run of the diode stack alone at 1 nA, outside the sign-off), and until the first release after power-up also while the supply still rises faster than about 0.05 V/ms. They open one timer period (about 1.3 ms) after the last of these has gone, so a slow supply ramp is released only once the supply has settled, while a later supply step does not blank the recording. With the switches closed the amplifier inputs follow the outputs, which the CMFB holds near vcm, so stored overload charge is gone in microseconds.
+Away from steady state the channel is brought back through its settle switches. They close while the settle pin is high and while the supply is below an NMOS and a low-threshold PMOS threshold (0.6 V at ff_hot to 1.06 V at ss_cold, from a hand run of the diode stack alone at 1 nA, outside the sign-off), and until the first release after power-up also while the supply still rises faster than about 0.05 V/ms. They open one timer period after the last of these has gone, so a slow supply ramp is released only once the supply has settled, while a later supply step does not blank the recording. The period is 1.2 ms (ss_cold_rlow) to 2.1 ms by corner, the closed time of row settle_pulse_closure in the sign-off run above less its 1 ms pulse. With the switches closed the amplifier inputs follow the outputs, which the CMFB holds near vcm, so stored overload charge is gone in microseconds.
 
 The overload detector compares each output with two taps of the vcm divider, 0.2 vdd and 0.6 vdd, with comparators of about 40 nA that load only the outputs. A trip charges a hold node that a 1.5 nA sink discharges, so the overload pin stays high for about 1 ms after the last trip, and the detector is blanked while the switches are closed. The SoC ties overload to settle for automatic recovery, and the benches do the same. Each overload then closes the switches for the hold time plus one timer period, so a lasting overload (a loose electrode) repeats no faster than every 2.30 ms instead of chattering, and a single one leaves the output at its baseline within 0.018 ms (both in the sign-off run above). Without the tie the flag only reports. Under a lasting overload the tie is a relaxation oscillator with no dc solution, so the benches close it at the first time step and take every operating point untied.
 

@@ -1,6 +1,6 @@
 # Ulura recording channel
 
-Ulura is one differential recording channel for ECG and EEG electrodes, for a wearable patch SoC on SKY130. The electrode signal is coupled through MIM input capacitors into a single-stage, fully differential OTA with MIM feedback capacitors, so the midband gain is the capacitor ratio of 100 (40 dB). A pair of MOS pseudo-resistors across each feedback capacitor sets the amplifier inputs at DC and places the high-pass corner below 1 Hz. The OTA's output legs are loaded by drain voltage equalization (DVE) mirrors, which cancel most of the output conductance and give the single stage 79 dB to 90 dB of gain after trim (characteristics below) with one saturation voltage of headroom to each rail. A 4-bit trim code sets the balance of that cancellation. The channel runs from one supply of 1.3 V to 1.6 V over 0 C to 70 C and draws 33 uW at tt (characteristics below).
+Ulura is one differential recording channel for ECG and EEG electrodes, for a wearable patch SoC on SKY130. The electrode signal is coupled through MIM input capacitors into a single-stage, fully differential OTA with MIM feedback capacitors, so the midband gain is the capacitor ratio of 100 (40 dB). A pair of MOS pseudo-resistors across each feedback capacitor sets the amplifier inputs at DC and places the high-pass corner below 1 Hz. The OTA's output legs are loaded by drain voltage equalization (DVE) mirrors, which cancel most of the output conductance and give the single stage 71 dB to 95 dB of gain after trim at every corner, supply and temperature (characteristics below) with one saturation voltage of headroom to each rail. A 4-bit trim code sets the balance of that cancellation. The channel runs from one supply of 1.3 V to 1.6 V over 0 C to 70 C and draws 33 uW at tt (characteristics below).
 
 ```
  electrode+ --20k-- inp --||Cin--+-----------------------+--||Cf--+-- outp --> 1 pF
@@ -19,7 +19,7 @@ Ulura is one differential recording channel for ECG and EEG electrodes, for a we
 | CMFB | resistive sense of the output common mode, with matching sense resistors on the replica drains, driving sinks in the output legs |
 | Trim DAC | binary cells that move the differential conductance of the replica drains against that of the outputs |
 | Bias | two-threshold reference with start-up, every bias current, the cascode bias and the common-mode reference vcm |
-| Settle | holds a T-switch across each feedback capacitor while the settle pin is high, the supply is low or, until the first release, still rising, and for one timer period (about 1.3 ms) after; holds the overload flag about 1 ms after each trip |
+| Settle | holds a T-switch across each feedback capacitor while the settle pin is high, the supply is low or, until the first release, still rising, and for one timer period (1.2 ms to 2.1 ms by corner) after; holds the overload flag about 1 ms after each trip |
 | Overload detector | compares each output with 0.2 vdd and 0.6 vdd, with hysteresis, blanked while the switches are closed |
 | Pseudo-resistors | two series pairs of PMOS devices across each feedback capacitor |
 
@@ -128,7 +128,7 @@ In this project the search is a Tcl binary search that reads c from ngspice oper
 
 ## Start-up and settle
 
-After vdd rises, the bias reference starts through its start-up branch, which then turns off. The settle switches hold a T-switch across each feedback capacitor while the supply is below an NMOS and a low-threshold PMOS threshold (0.6 V at ff_hot to 1.06 V at ss_cold, from a hand run of the diode stack alone at 1 nA, outside the sign-off) and, until the first release, while it still rises faster than about 0.05 V/ms, and for one timer period (about 1.3 ms) after. The amplifier inputs then reach the output common mode in microseconds instead of the tens of seconds that the pseudo-resistors take, and a slow ramp is released only once the supply has settled. After a 1 us ramp the switches open 2.3 ms (ff_hot) to 3.7 ms (ss_cold) after the ramp, because the rise detector's current decays slowly once the supply stops, and 1.9 ms to 3.3 ms after the end of a 10 ms ramp (the release figures that the startup and ramp benches print in the sign-off run named above). A power-down of 1 ms re-arms the timer. The startup bench checks the channel after a 1 us and a 1 ms ramp, the ramp bench after a 10 ms ramp, and `make review-ramp` records a 100 ms ramp in doc/review/ramp100.txt.
+After vdd rises, the bias reference starts through its start-up branch, which then turns off. The settle switches hold a T-switch across each feedback capacitor while the supply is below an NMOS and a low-threshold PMOS threshold (0.6 V at ff_hot to 1.06 V at ss_cold, from a hand run of the diode stack alone at 1 nA, outside the sign-off) and, until the first release, while it still rises faster than about 0.05 V/ms, and for one timer period after. The period is the closed time of the settle-pulse row (characteristics above) less its 1 ms pulse, 1.2 ms at ss_cold_rlow to 2.1 ms in the sign-off run named above. The amplifier inputs then reach the output common mode in microseconds instead of the tens of seconds that the pseudo-resistors take, and a slow ramp is released only once the supply has settled. After a 1 us ramp the switches open 2.3 ms (ff_hot) to 3.7 ms (ss_cold) after the ramp, because the rise detector's current decays slowly once the supply stops, and 1.9 ms to 3.3 ms after the end of a 10 ms ramp (the release figures that the startup and ramp benches print in the sign-off run named above). A power-down of 1 ms re-arms the timer. The startup bench checks the channel after a 1 us and a 1 ms ramp, the ramp bench after a 10 ms ramp, and `make review-ramp` records a 100 ms ramp in doc/review/ramp100.txt.
 
 While the switches open, their resistance passes through every value between on and off, and for a while it puts a pole and a zero a hundred times apart into the feedback factor. The differential loop margin then dips to about 29 degrees at every corner (loop bench with the switch gate held at 0.05 V steps, row settle_phase_margin of the sign-off run named above, at least 20 degrees), and the loop stays negative feedback at every level. The gate crosses that band in tens of microseconds at most (it rises from 0.05 V to 0.6 V in 36 us to 42 us in a hand run of the startup bench with the gate probed, outside the sign-off, made before the supply gates were added), and a ring at 29 degrees near 100 kHz decays in a few microseconds, so the channel leaves the settle state damped. The 55 degree margin of the specification is the signal path's, with the switches off.
 
@@ -152,7 +152,7 @@ A trim was added, because pair mismatch collapses the gain enhancement. The publ
 
 | Row | Best figure | Reason |
 |---|---|---|
-| OTA open-loop gain of at least 85 dB after trim (stretch) | 79.27 dB worst (ff_hot, sample 1), 90.25 dB best, over 90 runs | the trim aims below c = 0.5 to keep the sign positive over temperature, which leaves the gain near 79 dB at ff_hot |
+| OTA open-loop gain of at least 85 dB after trim (stretch) | 70.94 dB worst (ff_hot_rhigh, sample 7, a crossing), 94.86 dB best, over every corner, sample, supply and temperature of the gain rows | the trim aims below c = 0.5 to keep the sign positive over supply and temperature, which leaves the gain near 79 dB at ff_hot and 71 dB at ff_hot_rhigh |
 | THD of at most -60 dB at 1 Vpp differential output, on the model (stretch) | -49.31 dB at tt, -21.71 dB at ss_cold_rlow | 1 Vpp lies beyond the output range at which the OTA gain holds 70 dB |
 | Output common mode within 50 mV of its reference over the mismatch samples (the startup row's bound, which holds on the nominal circuit; reported) | 49.3 mV at tt, 56.5 mV at ss_cold, 83.2 mV at ff_hot | the CMFB's transconductance is its 1 uA sink current over n VT, so absorbing the legs' current mismatch takes tens of millivolts at the sense node |
 | Output common mode within 20 mV of vcm within 10 ms of a 0.2 V common-mode step (project row) | 0 ms at tt, never within the 12 ms run at the other corners | the nominal circuit sits 27 mV to 42 mV from vcm before the step, the same CMFB static error |
