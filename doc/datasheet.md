@@ -19,7 +19,7 @@ Ulura is one differential recording channel for ECG and EEG electrodes, for a we
 | CMFB | resistive sense of the output common mode, with matching sense resistors on the replica drains, driving sinks in the output legs |
 | Trim DAC | binary cells that move the differential conductance of the replica drains against that of the outputs |
 | Bias | two-threshold reference with start-up, every bias current, the cascode bias and the common-mode reference vcm |
-| Settle | holds a T-switch across each feedback capacitor while the settle pin is high, the supply is low or, until the first release, still rising, and for one timer period (1.2 ms to 2.1 ms by corner) after; holds the overload flag about 1 ms after each trip |
+| Settle | holds a T-switch across each feedback capacitor while the settle pin is high, the supply is low or, until the first release, still rising, and for one timer period after (Start-up and settle below); holds the overload flag about 1 ms after each trip |
 | Overload detector | compares each output with 0.2 vdd and 0.6 vdd, with hysteresis, blanked while the switches are closed |
 | Pseudo-resistors | two series pairs of PMOS devices across each feedback capacitor |
 
